@@ -1,0 +1,157 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked
+concrete cases through it by hand calculation with the PDK's model parameters and reported
+only faults they could show. A second reading of the plan and the specification added the
+cases R2-1 to R2-3. The table keeps each finding, the fix now in the design, and the test or
+run that covers it. A key with no colon names a part that is not built yet and stands in
+signoff/pending until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 38 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - At ss_cold (caps and poly resistors high, 1.62 V) a core designed for 1.25 mS at tt
+       reaches only about 314 ohm before drift and mismatch, under the 300 ohm floor.
+     - serious
+     - Core transconductance raised to about 2 mS at tt (three units of 40 uA), above the
+       plan's 1.6 mS, so that the upper trim codes also clear the floor (R2-1).
+     - negres_normal, negres_normal_mc
+   * - DR-2
+     - The .ac zero-reactance frequency rises with gm, so ff_hot lands near +90 ppm once gm is
+       raised for DR-1.
+     - serious
+     - C1 and C2 set so that tt lies between 0 and +15 ppm at code 100.
+     - frequency; trim sweep printed by negres
+   * - DR-3
+     - A slicer biased by a resistor from its own output servos its duty cycle to Vm/Vdd,
+       42.5 to 45% at ss_cold.
+     - serious
+     - Comparator input biased through res_high_po from a replica inverter.
+     - duty, duty_steady
+   * - DR-4
+     - Offset, edge-delay mismatch and nominal error add to 6.4% of duty against 5%.
+     - serious
+     - Budgets of 6 mV, 1 ns and 2%.
+     - duty (30 mismatch samples, three corners, 0.4 and 0.8 Vpp)
+   * - DR-5
+     - A branch with a PMOS diode over an NMOS diode has no headroom at ss, -40 C, 1.62 V.
+     - serious
+     - No branch stacks two diode-connected devices. The core's PMOS mirror diode is widened
+       so that its Vsg stays near 1.15 V there.
+     - negres and powerup at ss_cold; crossings run (crossings_run)
+   * - DR-6
+     - An NMOS follower detector cannot hold the amplitude under 0.8 Vpp at 85 C, and its
+       replica cannot follow xin's DC of 0.35 to 0.7 V.
+     - serious
+     - Detector that works across that DC range, steering under 5% of iref at zero amplitude.
+     - amplitude; negres rows include the steered current
+   * - DR-7
+     - With C1 = C2 the xout trough reaches 0 to 0.1 V at ff_hot, so clipping sets the
+       amplitude.
+     - serious
+     - C2 about 1.5 times C1.
+     - steady prints xout_trough_v and pmos_vsd_crest_v; amplitude
+   * - DR-8
+     - A describing-function search settled for 5 us converges on a wrong current, because
+       xin's DC takes about 25 us, and a failed measure repeats its old value.
+     - serious
+     - One continuation transient, each point held until the cycle means move under 0.1 mV in
+       10 cycles, hand-over to the crystal at a current crest, non-zero exit on any failed
+       measure, missing bracket or envelope drift above 1%.
+     - steady; its self-test on a saturating-transconductor stand-in with a known answer
+   * - DR-9
+     - A powerup check against the run's own final value passes a dead circuit.
+     - serious
+     - Final currents above half their design values and within 2% of the deck's .op, and
+       start-up branches under 1% of their loops.
+     - startup; the start-up planted fault (fault_startup); crossings run
+   * - DR-10
+     - A checker counting in the oscillator's domain passes a stopped-and-restarted or
+       doubled-frequency oscillator.
+     - serious
+     - Divider in the oscillator domain, synchroniser, saturating counter in the reference
+       domain, osc_ok cleared with en.
+     - osc_check, osc_check_bench, fault_logic
+   * - DR-11
+     - If the PTAT loop starts before the base current, the bias overshoots by 40 to 50%.
+     - serious
+     - PTAT share released only after the base current is up.
+     - bias_stability
+   * - DR-12
+     - The locked rows need about 370 ngspice runs, an hour on two cores.
+     - serious
+     - Budgets by count in every bench (search points, hold cycles, run cycles).
+     - CI run times
+   * - DR-13
+     - A breakpoint near room temperature leaves the cold side beyond 15%, and a base current
+       that rises like Iptat moves the breakpoint 50 K per 1% of mismatch.
+     - minor
+     - Flat base current, breakpoint between -30 and -10 C, matched copy mirrors.
+     - negres_drift, negres_drift_mc
+   * - DR-14
+     - Cutting only the current to a third raises gm/Id, so tm_margin proves a gm margin of 2.1.
+     - minor
+     - M1 as three units switched together with the mirror units.
+     - negres_margin, negres_margin_mc; negres prints margin_ratio
+   * - DR-15
+     - At 90 ohm a tm_margin start-up takes about 20 ms, longer than a short SETTLE.
+     - minor
+     - SETTLE sized for it.
+     - osc_check_bench
+   * - DR-16
+     - A fixed 100-period window catches 99 edges, because the simulated frequency is off by
+       about 80 ppm.
+     - minor
+     - Window between xin's own crossings 100 cycles apart.
+     - function, function_typical
+   * - DR-17
+     - The plan's trim table had the wrong sign.
+     - minor
+     - Code 000 is the highest frequency and 111 the lowest.
+     - trim sweep printed by negres
+   * - DR-18
+     - Motional current and drive level left out the current through C0e.
+     - minor
+     - Steady bench reports the motional current and drive power.
+     - steady prints motional_ma_pk and drive_uw
+   * - DR-19
+     - .noise at zero amplitude uses the unregulated core current.
+     - minor
+     - Noise bench forces the regulated current.
+     - noise bench (phase_noise, pending)
+   * - DR-20
+     - A plain multiplexer glitches when tm_bypass changes, and clk_out was undefined with en
+       low.
+     - minor
+     - clk_out low with en and tm_bypass low; ext_clk passed whatever en is.
+     - bypass_passes, bypass_quiet
+   * - R2-1
+     - Rn falls with the load capacitance, about 18% from code 100 to code 111, so a part
+       strapped to 111 misses 300 ohm although every row at code 100 passes.
+     - serious
+     - negres reports the lowest negative resistance over all eight codes in both modes, with
+       frequency still at code 100. Core gm raised and the loads recentred.
+     - negres_normal, negres_margin
+   * - R2-2
+     - Only a supply ramp with en high was simulated. A start-up branch fed by the supply edge,
+       or a sense node that stays charged, leaves the loops at zero current when en rises on
+       a steady supply, or on the second enable.
+     - serious
+     - powerup also takes en low and high again with the supply steady, and reports the
+       worst settling time and overshoot of all starts.
+     - startup, bias_stability
+   * - R2-3
+     - osc_ok stays set when tm_margin or tm_bypass changes, so a part that fails the margin
+       test, or one with a dead crystal and a running ext_clk, passes.
+     - serious
+     - osc_ok cleared and SETTLE restarted when tm_margin or tm_bypass changes, held low in
+       bypass. The margin test is tm_margin set, en low for 10 ms, then en high.
+     - osc_check, osc_check_bench

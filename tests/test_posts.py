@@ -1,0 +1,142 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+BENCHES = os.path.join(os.path.dirname(__file__), "..", "benches")
+
+
+def run(script, folder, *arguments, vdd="1.8"):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd)
+    result = subprocess.run([sys.executable, os.path.join(BENCHES, script), *arguments],
+                            env=environment, capture_output=True, text=True)
+    values = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return result.returncode, values, result.stderr
+
+
+def write_sweep(path, resistance, capacitance):
+    freq = np.linspace(9.996e6, 10.004e6, 200)
+    imag = -1 / (2 * math.pi * freq * capacitance)
+    with open(path, "w") as handle:
+        for f, x in zip(freq, imag):
+            handle.write(f" {f:.10e} {-resistance:.10e} {f:.10e} {x:.10e}\n")
+
+
+def negres_case(folder, normal, margin, idd=(1.5e-4, 7e-5)):
+    (folder / "negres_op.txt").write_text(f"idd_normal = {idd[0]:e}\nidd_margin = {idd[1]:e}\n")
+    for code in range(8):
+        bits = format(code, "03b")
+        write_sweep(folder / f"negres_tm0_{bits}.dat", normal[code], 10e-12 + code * 0.5e-12)
+        write_sweep(folder / f"negres_tm1_{bits}.dat", margin[code], 10e-12 + code * 0.5e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_negres_takes_lowest_code(tmp_path, order):
+    normal = [600 - 20 * code for code in range(8)][::order]
+    margin = [200 - 5 * code for code in range(8)][::order]
+    negres_case(tmp_path, normal, margin)
+    status, values, _ = run("post_negres.py", tmp_path)
+    assert status == 0
+    assert values["normal_ohm"] == pytest.approx(460, abs=0.1)
+    assert values["margin_ohm"] == pytest.approx(165, abs=0.1)
+    assert values["margin_ratio"] == pytest.approx(normal[4] / margin[4], rel=1e-3)
+    assert values["core_op_ua"] == pytest.approx(120, abs=0.01)
+
+
+def test_negres_nominal_frequency(tmp_path):
+    negres_case(tmp_path, [500] * 8, [200] * 8)
+    status, values, _ = run("post_negres.py", tmp_path)
+    capacitance = 12e-12
+    series = 12e-15 * capacitance / (12e-15 + capacitance)
+    expected = 1 / (2 * math.pi * math.sqrt(21.128e-3 * series))
+    assert values["freq_error_ppm"] == pytest.approx((expected / 10e6 - 1) * 1e6, abs=0.05)
+    assert values["trim_000_normal_ppm"] > values["trim_111_normal_ppm"]
+
+
+def test_negres_dead_core_fails(tmp_path):
+    negres_case(tmp_path, [500] * 8, [200] * 8, idd=(1.3e-4, 1.29e-4))
+    status, values, error = run("post_negres.py", tmp_path)
+    assert status != 0 and "floor" in error
+    assert "normal_ohm" not in values
+
+
+def test_negres_missing_sweep_fails(tmp_path):
+    negres_case(tmp_path, [500] * 8, [200] * 8)
+    (tmp_path / "negres_tm1_111.dat").unlink()
+    status, values, _ = run("post_negres.py", tmp_path)
+    assert status != 0 and "normal_ohm" not in values
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_takes_worst_temperature(tmp_path, order):
+    temperatures = (-40, -30, -20, -10, 0, 27, 55, 85)
+    values = [560, 580, 600, 600, 600, 600, 620, 640][::order]
+    resistance = dict(zip(temperatures, values))
+    resistance[27] = 600
+    for celsius in temperatures:
+        write_sweep(tmp_path / f"drift_{celsius}.dat", resistance[celsius], 10e-12)
+    status, result, _ = run("post_drift.py", tmp_path)
+    assert status == 0
+    assert result["negres_dev_pct"] == pytest.approx(100 * 40 / 600, abs=0.01)
+
+
+def test_drift_missing_temperature_fails(tmp_path):
+    for celsius in (-40, -30, -20, -10, 0, 27, 55):
+        write_sweep(tmp_path / f"drift_{celsius}.dat", 600, 10e-12)
+    status, result, _ = run("post_drift.py", tmp_path)
+    assert status != 0 and "negres_dev_pct" not in result
+
+
+def test_duty_post(tmp_path):
+    freq = 10e6
+    time = np.linspace(0, 40 / freq, 40 * 400 + 1)
+    value = np.where((time * freq) % 1 < 0.47, 1.8, 0.0)
+    np.savetxt(tmp_path / "slicer.dat", np.column_stack([time, value]))
+    status, result, _ = run("post_duty.py", tmp_path, "slicer.dat")
+    assert status == 0
+    assert result["duty_pct"] == pytest.approx(47.0, abs=0.05)
+
+
+def test_duty_post_garbled(tmp_path):
+    (tmp_path / "slicer.dat").write_text("0 0\n1e-9 garbage\n")
+    status, result, _ = run("post_duty.py", tmp_path, "slicer.dat")
+    assert status != 0 and not result
+
+
+def bypass_case(folder, drop_edges=0, idle_high=False):
+    freq = 10e6
+    time = np.linspace(0, 6e-6, 60001)
+    source = np.where(((time - 10e-9) * freq) % 1 < 0.5, 1.8, 0.0)
+    clock = np.where(((time - 15e-9) * freq) % 1 < 0.5, 1.8, 0.0)
+    clock[time > 4e-6] = 1.8 if idle_high else 0.0
+    if drop_edges:
+        clock[(time > 1e-6) & (time < 1e-6 + drop_edges * 100e-9)] = 0.0
+    np.savetxt(folder / "bypass.dat", np.column_stack([time, source, time, clock]))
+
+
+def test_bypass_counts_lost_edges(tmp_path):
+    bypass_case(tmp_path)
+    status, values, _ = run("post_bypass.py", tmp_path)
+    assert status == 0
+    assert values == {"lost_edges": 0, "idle_edges": 0, "idle_high_v": 0.0}
+    bypass_case(tmp_path, drop_edges=3)
+    assert run("post_bypass.py", tmp_path)[1]["lost_edges"] == 3
+
+
+def test_bypass_idle_high(tmp_path):
+    bypass_case(tmp_path, idle_high=True)
+    status, values, _ = run("post_bypass.py", tmp_path)
+    assert values["idle_high_v"] == pytest.approx(1.8)
+
+
+def test_bypass_short_record_fails(tmp_path):
+    time = np.linspace(0, 3e-6, 3001)
+    np.savetxt(tmp_path / "bypass.dat", np.column_stack([time, time * 0, time, time * 0]))
+    status, values, _ = run("post_bypass.py", tmp_path)
+    assert status != 0 and not values
