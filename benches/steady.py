@@ -12,8 +12,9 @@ import spice
 
 # search budget, in points and cycles
 MAX_POINTS = 6
-CLOSE_OHM = 0.1
-FIRST_CURRENT = 0.2e-3
+CLOSE_OHM = 0.25
+FIRST_CURRENT = 0.35e-3
+GROWTH = 1.4
 MIN_HOLD_CYCLES = 150
 FIRST_HOLD_CYCLES = 650
 MAX_HOLD_CYCLES = 1500
@@ -205,9 +206,9 @@ class Search:
             if above and below:
                 current = 1 / next_guess(points, above, below)
             elif above:
-                current *= 2
+                current *= GROWTH
             else:
-                current /= 2
+                current /= GROWTH
         if not (above and below):
             raise measure.MeasureError("no bracket: Rn stayed on one side of Rm over the search")
         return current

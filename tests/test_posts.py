@@ -140,3 +140,75 @@ def test_bypass_short_record_fails(tmp_path):
     np.savetxt(tmp_path / "bypass.dat", np.column_stack([time, time * 0, time, time * 0]))
     status, values, _ = run("post_bypass.py", tmp_path)
     assert status != 0 and not values
+
+
+def powerup_case(folder, taus=(10e-6, 5e-6), rings=(0.0, 0.0), core=120e-6, kick=1e-12, op_scale=1.0):
+    """Two starts, each an exponential rise with an optional ring, into the
+    final values that the operating point file also gives."""
+    time = np.linspace(0, 520e-6, 52001)
+    finals = {"core": core, "iref": 10e-6, "xin": 0.69, "cin": 0.68,
+              "loop_vgs": 1.7e-6, "loop_ptat": 1e-6, "kick_vgs": kick, "kick_ptat": kick}
+    columns = []
+    for name, value in finals.items():
+        wave = np.zeros_like(time)
+        for (start, end), tau, ring in zip(((0.0, 250e-6), (270e-6, 520e-6)), taus, rings):
+            inside = (time >= start) & (time <= end)
+            elapsed = time[inside] - start
+            shape = 1 - np.exp(-elapsed / tau) + ring * np.sin(elapsed / tau) * np.exp(-elapsed / (3 * tau))
+            wave[inside] = value * shape if not name.startswith("kick") else value
+        columns += [time, -wave if name in ("core", "iref", "loop_vgs", "loop_ptat") else wave]
+    np.savetxt(folder / "powerup.dat", np.column_stack(columns))
+    op = {name: finals[name] * op_scale for name in ("core", "iref", "xin", "cin")}
+    op["core"] = -op["core"]
+    (folder / "powerup_op.txt").write_text("".join(f"{name} = {value:e}\n" for name, value in op.items()))
+
+
+def test_powerup_known_settling(tmp_path):
+    powerup_case(tmp_path)
+    status, values, error = run("post_powerup.py", tmp_path)
+    assert status == 0, error
+    assert values["start1_settle_us"] == pytest.approx(10 * math.log(50), rel=0.01)
+    assert values["start2_settle_us"] == pytest.approx(5 * math.log(50), rel=0.01)
+    assert values["settle_us"] == pytest.approx(10 * math.log(50), rel=0.01)
+    assert values["bias_overshoot_pct"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("rings", [(0.3, 0.1), (0.1, 0.3)])
+def test_powerup_worst_overshoot_of_both_starts(tmp_path, rings):
+    powerup_case(tmp_path, rings=rings)
+    status, values, error = run("post_powerup.py", tmp_path)
+    assert status == 0, error
+    elapsed = np.linspace(0, 250e-6, 25001)
+    expected = []
+    for tau, ring in zip((10e-6, 5e-6), rings):
+        shape = 1 - np.exp(-elapsed / tau) + ring * np.sin(elapsed / tau) * np.exp(-elapsed / (3 * tau))
+        expected.append(100 * (shape.max() / shape[-1] - 1))
+    assert values["start1_overshoot_pct"] == pytest.approx(expected[0], abs=0.02)
+    assert values["start2_overshoot_pct"] == pytest.approx(expected[1], abs=0.02)
+    assert values["bias_overshoot_pct"] == pytest.approx(max(expected), abs=0.02)
+
+
+def test_powerup_dead_circuit_fails(tmp_path):
+    powerup_case(tmp_path, core=1e-9)
+    status, values, error = run("post_powerup.py", tmp_path)
+    assert status != 0 and "half the design" in error
+    assert "settle_us" not in values
+
+
+def test_powerup_kick_left_on_fails(tmp_path):
+    powerup_case(tmp_path, kick=0.1e-6)
+    status, values, error = run("post_powerup.py", tmp_path)
+    assert status != 0 and "kick" in error
+
+
+def test_powerup_disagrees_with_operating_point(tmp_path):
+    powerup_case(tmp_path, op_scale=1.05)
+    status, values, error = run("post_powerup.py", tmp_path)
+    assert status != 0 and "operating point" in error
+
+
+def test_powerup_garbled(tmp_path):
+    powerup_case(tmp_path)
+    (tmp_path / "powerup_op.txt").write_text("core = 1.2e-4\niref = ??\n")
+    status, values, _ = run("post_powerup.py", tmp_path)
+    assert status != 0 and not values

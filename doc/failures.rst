@@ -1,0 +1,112 @@
+Design failures
+===============
+
+Each entry is a failure met while the first transistor-level cut was brought up, with its
+cause and the fix now in the design. All were seen in schematic simulation.
+
+Pierce core and loads
+---------------------
+
+Mirror diode out of headroom
+   The first PMOS mirror diode (W=5 L=1) needed 1.24 V at tt and 1.33 V at ss, -40 C for
+   10 uA, which left the regulator's NMOS output about 0.3 V at 1.62 V. The diode is now
+   W=20 L=0.5 in four fingers and the output units W=80, which brings the diode to about
+   1.15 V at ss, -40 C.
+
+Frequency off centre
+   With the planned fixed loads the .ac frequency at tt and code 100 came out at +34 ppm,
+   because the slicer's and detector's input capacitance is smaller than budgeted. 1.25 pF
+   was added on each pin, which gives +5 ppm.
+
+Bias generator
+--------------
+
+Flat current from a resistor across the PTAT diode
+   The current came out PTAT-heavy (+0.4 %/K) or was held up by the start-up kick. A
+   separate Vgs-over-resistor loop now sets the flat part.
+
+Start-up kick stuck on
+   The sense device was too weak against its 0.5 uA pull-up, so the kick stayed on and set the
+   loop current. A long three-device pull-up and a wide sense device fixed it.
+
+Model bin fault at ss
+   Devices of W=0.42 L=20 fall in a bin whose Pclm is negative at ss, which is fatal in
+   ngspice. They are now W=0.5.
+
+Vgs loop ringing
+   About 4 pF sits on the mirror gate. A 2 pF Miller capacitor across the reference device and
+   a low-gm drive device damp it.
+
+Start-up spikes of 20 to 41 uA on iref
+   The kicks were too strong, and the PTAT kick exceeded the loop current at ss. The Vgs kick
+   is now a long device and the PTAT kick is limited to about 0.3 uA from the Vgs loop.
+
+Release detector holding the PTAT share off
+   It compared the wrong fractions and held Ipl at zero in steady state. It now compares Ivgs/4
+   against Iptat/8.
+
+Breakpoint spread under mismatch
+   Small NMOS copy units (W=2 L=4) spread the breakpoint from -35 to -4 C over seeds. At W=6
+   L=12 the spread is -32 to -14 C.
+
+PTAT current moving with supply
+   The PTAT loop moved 4% from 1.62 to 1.98 V. L=4 units bring it to 2.5%.
+
+Amplitude regulator
+-------------------
+
+Tail out of headroom at ss, -40 C
+   The pair gates sat at 1.0 to 1.2 V, so the tail was at 0.4 to 0.5 V and icore fell to 0.43
+   of iref. Both sides are now shifted down about 0.16 V by a resistor and a current sink, the
+   offset sits on the replica side, and the pair is W=160.
+
+Tail copying iref low
+   The tail drain sits near 0.2 V against 0.6 V on the input diode, which copied 4 to 6% low. A
+   38 kohm drop in the input diode's drain equalises them.
+
+Offset too large
+   Narrow current-source units gave 0.28 V instead of 0.15 V, and an over-strong sink pulled
+   the replica down. The sinks are now L=16 with four pull-up units a side.
+
+Detector decay too slow
+   A 7.7 pF hold capacitor gave a 3.7 to 4.2 us decay. 3.9 pF gives 1.5 to 2.6 us.
+
+Slicer
+------
+
+Reserved parameter name
+   A subcircuit parameter named ln clashed with ngspice's logarithm, so every expression
+   failed. It was renamed.
+
+Edge-delay mismatch at ss, -40 C
+   The comparator runs at about 1 uA in subthreshold there, so its own drain and Miller
+   capacitance set its speed and the rise-fall delay difference is 1.7 ns against the 1 ns
+   share of the duty budget. A smaller first gain stage changed it by under 0.1 ns. The
+   duty row still holds with margin (48.4 to 51.2% in every mismatch run) because the bent
+   input waveform partly cancels it, so the share stands open rather than the row.
+
+Benches
+-------
+
+Operating point lost between analyses
+   In negres a vector made after the first .op was gone after the second. The supply level is
+   now kept in a control variable.
+
+Operating point of a ramped supply
+   powerup's .op was taken at t = 0 of the supply ramp, where everything is off. The deck now
+   reads the level from a separate source and holds the PWL sources at it for the .op.
+
+Second circuit in libngspice
+   The shared library could not load the PDK a second time (undefined parameter), so the
+   crystal run of steady is a separate batch ngspice run.
+
+Drive amplitude not settled
+   The steady search first smoothed its drive amplitude with a 10 us RC, so a 150-cycle hold
+   measured a current still on its way, and the search bracketed the set value instead of the
+   real one. The drive now ramps in over 50 us, later steps are smoothed over 1 us, and the
+   search uses the measured drive current.
+
+Hand-over at the wrong current
+   The crystal run first took over at the last trial current, 1.6% in Rn from the root. Near
+   equilibrium the envelope moves too slowly to correct that in 300 cycles, so the amplitude
+   read 3% low on the stand-in. The crystal now takes over with the interpolated current.
