@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import sys
 
 import numpy as np
 
@@ -210,3 +211,13 @@ def overshoot_pct(value, final):
         raise MeasureError("final value is zero")
     peak = np.max(value) if final > 0 else np.min(value)
     return max(0.0, 100 * (peak - final) / final)
+
+
+def run_post(name, main, *arguments):
+    """Run a post script's main on the run folder; a failed measure exits
+    non-zero so that the run gives no figure."""
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."), *arguments)
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

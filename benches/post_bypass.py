@@ -1,5 +1,4 @@
 import os
-import sys
 
 import measure
 
@@ -34,8 +33,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except (measure.MeasureError, KeyError) as error:
-        print(f"bypass: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_post("bypass", main)

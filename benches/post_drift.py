@@ -1,5 +1,4 @@
 import os
-import sys
 
 import measure
 
@@ -21,8 +20,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except measure.MeasureError as error:
-        print(f"drift: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_post("drift", main)

@@ -13,11 +13,7 @@ def main(folder, name):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or "SIGNOFF_VDD" not in os.environ:
-        print("usage: SIGNOFF_VDD=V post_duty.py FILE", file=sys.stderr)
+    if len(sys.argv) != 2:
+        print("usage: post_duty.py FILE", file=sys.stderr)
         sys.exit(2)
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."), sys.argv[1])
-    except measure.MeasureError as error:
-        print(f"duty: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_post("duty", main, sys.argv[1])

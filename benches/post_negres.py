@@ -1,5 +1,4 @@
 import os
-import sys
 
 import measure
 
@@ -46,8 +45,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except measure.MeasureError as error:
-        print(f"negres: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_post("negres", main)
