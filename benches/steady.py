@@ -294,6 +294,16 @@ def report(sim, setup, freq):
 
 
 def run(setup, folder):
+    # libngspice writes its model-check log into the working folder
+    home = os.getcwd()
+    os.chdir(os.path.abspath(folder))
+    try:
+        search_and_run(setup, folder)
+    finally:
+        os.chdir(home)
+
+
+def search_and_run(setup, folder):
     with open(os.path.join(folder, "steady.log"), "w") as log:
         sim = spice.Ngspice(log)
         sim.circuit(drive_deck(setup))
@@ -341,7 +351,7 @@ def main():
         header = [line.rstrip("\n") for line in handle]
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         cells = [line.rstrip("\n") for line in handle]
-    cells += subckt_lines(os.path.join(os.path.dirname(__file__), "..", "ip", "sasxo.spice"))
+    cells += subckt_lines(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "ip", "sasxo.spice"))
     setup = Setup(header=header, cells=cells, vdd=float(os.environ["SIGNOFF_VDD"]),
                   state_nodes=STATE_NODES, settle_nodes=SETTLE_NODES, crest_node=CREST_NODE)
     run(setup, os.environ["SIGNOFF_DIR"])
