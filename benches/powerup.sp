@@ -1,22 +1,33 @@
 powerup: supply ramp with en high, then a second enable on a steady supply
 .include ip/sasxo.spice
 
-* en follows the supply, drops at 250 us and rises again at 270 us
-vsup vdd 0 pwl(0 0 10u {vdd})
+* en follows the supply, drops 240 us after the ramp and rises again 20 us later
+.param ramp=10u
+.csparam ramp={ramp}
+vsup vdd 0 pwl(0 0 {ramp} {vdd})
 vlevel level 0 {vdd}
 rlevel level 0 1meg
-ven en_drive 0 pwl(0 0 10u {vdd} 250u {vdd} 250.01u 0 270u 0 270.01u {vdd})
+ven en_drive 0 pwl(0 0 {ramp} {vdd})
 ren en_drive en 1k
 vtm tm_margin 0 0
 vbypass tm_bypass 0 0
 vext ext_clk 0 0
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
-vtrim2 trim2 0 pwl(0 0 10u {vdd})
+vtrim2 trim2 0 pwl(0 0 {ramp} {vdd})
 
-xdut vdd 0 xin xout en tm_margin tm_bypass ext_clk trim0 trim1 trim2 clk_out sasxo
+* the blocks of sasxo, with ammeters on the currents that pass between them
+xbias vdd 0 en iref_out ibias_det bias_pwl
+vmeter_iref iref_out iref 0
+xreg vdd 0 en xin iref ibias_det icore_reg amp_reg
+vmeter_icore icore icore_reg 0
+xcore vdd 0 en tm_margin xin xout icore pierce_core
+xslicer vdd 0 en tm_bypass ext_clk xin clk_out slicer
+xloads 0 xin xout trim0 trim1 trim2 load_caps
 xbuf clk_out 0 0 vdd vdd clk_buf sky130_fd_sc_hd__buf_2
 cnext clk_buf 0 10f
+
+xwires 0 xin xout iref ibias_det icore clk_out sasxo_wires
 
 * crystal at rest
 rm xout m1 60
@@ -24,7 +35,30 @@ lm m1 m2 21.128m
 cm m2 xin 12f
 c0 xin xout 3p
 
+* monitors: copies of the start-up kicks and the loop diodes, driven from the
+* bias generator's own nodes, because an extraction renumbers its devices; their
+* currents are read from the copies, since the current of a source that drives
+* a capacitive node rings step to step under trapezoidal integration
+xmon_kick_vgs kick_vgs_d kick_vgs_g 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=2.16 ps=2.16
+ekick_vgs_g kick_vgs_g 0 xbias.vgs_su 0 1
+ekick_vgs_d kick_vgs_d 0 xbias.vgs_pg 0 1
+xmon_kick_ptat kick_ptat_d kick_ptat_g kick_ptat_s 0 sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=2.16 ps=2.16
+ekick_ptat_g kick_ptat_g 0 xbias.ptat_su 0 1
+ekick_ptat_s kick_ptat_s 0 xbias.ptat_su_lim 0 1
+ekick_ptat_d kick_ptat_d 0 xbias.ptat_pg 0 1
+xmon_loop_vgs loop_vgs_d loop_vgs_d vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
+eloop_vgs loop_vgs_d 0 xbias.vgs_pg 0 1
+xmon_loop_ptat loop_ptat_d loop_ptat_d vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
+eloop_ptat loop_ptat_d 0 xbias.ptat_pg 0 1
+
 .control
+let t_ramp = ramp
+let t_off = t_ramp + 240u
+let t_on = t_off + 20u
+let t_end = t_on + 250u
+let t_off_edge = t_off + 10n
+let t_on_edge = t_on + 10n
+
 * operating point on the final supply, for the comparison
 op
 let vfinal = v(level)
@@ -33,28 +67,22 @@ alter @vsup[pwl] = [ 0 $vdd_level 1 $vdd_level ]
 alter @ven[pwl] = [ 0 $vdd_level 1 $vdd_level ]
 alter @vtrim2[pwl] = [ 0 $vdd_level 1 $vdd_level ]
 op
-let core = @m.xdut.xcore.xmirror_out1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmirror_out2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmirror_out3.msky130_fd_pr__pfet_01v8[id]
-let iref = @m.xdut.xbias.xout_vgs.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xout_ptat.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xout_pwl.msky130_fd_pr__pfet_01v8[id]
+let core = i(vmeter_icore)
+let iref = i(vmeter_iref)
 let xin = v(xin)
-let cin = v(xdut.xslicer.cin)
-print core iref xin cin > powerup_op.txt
+let cin = v(xslicer.cin)
+let off_at = t_off
+let on_at = t_on
+let end_at = t_end
+print core iref xin cin off_at on_at end_at > powerup_op.txt
 
 * the start
-alter @vsup[pwl] = [ 0 0 10u $vdd_level ]
-alter @ven[pwl] = [ 0 0 10u $vdd_level 250u $vdd_level 250.01u 0 270u 0 270.01u $vdd_level ]
-alter @vtrim2[pwl] = [ 0 0 10u $vdd_level ]
-save v(xin) v(xdut.xslicer.cin)
-save @m.xdut.xcore.xmirror_out1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmirror_out2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmirror_out3.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xbias.xout_vgs.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xout_ptat.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xout_pwl.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xbias.xvgs_pdiode.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xptat_pdiode.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xbias.xvgs_su_kick.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xptat_su_kick.msky130_fd_pr__nfet_01v8[id]
-tran 10n 520u 0 50n uic
-let core = @m.xdut.xcore.xmirror_out1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmirror_out2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmirror_out3.msky130_fd_pr__pfet_01v8[id]
-let iref = @m.xdut.xbias.xout_vgs.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xout_ptat.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xout_pwl.msky130_fd_pr__pfet_01v8[id]
-let loop_vgs = @m.xdut.xbias.xvgs_pdiode.msky130_fd_pr__pfet_01v8[id]
-let loop_ptat = @m.xdut.xbias.xptat_pdiode.msky130_fd_pr__pfet_01v8[id]
-let kick_vgs = @m.xdut.xbias.xvgs_su_kick.msky130_fd_pr__nfet_01v8[id]
-let kick_ptat = @m.xdut.xbias.xptat_su_kick.msky130_fd_pr__nfet_01v8[id]
-wrdata powerup.dat core iref v(xin) v(xdut.xslicer.cin) loop_vgs loop_ptat kick_vgs kick_ptat
+alter @vsup[pwl] = [ 0 0 $&t_ramp $vdd_level ]
+alter @ven[pwl] = [ 0 0 $&t_ramp $vdd_level $&t_off $vdd_level $&t_off_edge 0 $&t_on 0 $&t_on_edge $vdd_level ]
+alter @vtrim2[pwl] = [ 0 0 $&t_ramp $vdd_level ]
+save v(xin) v(xslicer.cin) i(vmeter_icore) i(vmeter_iref)
+save @m.xmon_loop_vgs.msky130_fd_pr__pfet_01v8[id] @m.xmon_loop_ptat.msky130_fd_pr__pfet_01v8[id] @m.xmon_kick_vgs.msky130_fd_pr__nfet_01v8[id] @m.xmon_kick_ptat.msky130_fd_pr__nfet_01v8[id]
+tran 10n $&t_end 0 50n uic
+wrdata powerup.dat i(vmeter_icore) i(vmeter_iref) v(xin) v(xslicer.cin) @m.xmon_loop_vgs.msky130_fd_pr__pfet_01v8[id] @m.xmon_loop_ptat.msky130_fd_pr__pfet_01v8[id] @m.xmon_kick_vgs.msky130_fd_pr__nfet_01v8[id] @m.xmon_kick_ptat.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end

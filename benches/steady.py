@@ -28,6 +28,12 @@ REPORT_CYCLES = 100
 STEPS_PER_CYCLE = 200
 MAX_DRIFT = 0.01
 
+# running frequency, from a fine-step continuation of the crystal run; trapezoidal
+# integration at T/200 reads about 80 ppm high, at T/1000 about 3 ppm
+FINE_CYCLES = 60
+FINE_SKIP = 10
+FINE_STEPS_PER_CYCLE = 1000
+
 # the drive ramps in over 50 us, and later steps are smoothed over 1 us
 RAMP_TIME = 50e-6
 STEP_TAU = 1e-6
@@ -85,13 +91,16 @@ def drive_deck(setup):
             ".end"]
 
 
-def crystal_deck(setup, state, motional_node_v, freq):
-    ic = " ".join(f"v({name})={value:.12g}" for name, value in state.items())
+def crystal_deck(setup, state, motional_node_v, freq, cycles=RUN_CYCLES, steps=STEPS_PER_CYCLE,
+                 name="steady_run", saves=None):
+    ic = " ".join(f"v({node})={value:.12g}" for node, value in state.items())
     period = 1 / freq
-    step = period / STEPS_PER_CYCLE
-    saves = ["v(xin)", "v(xout)", f"v({setup.clock})", "i(vsup)", "i(lm)"]
-    if setup.crest_node:
-        saves.append(f"v({setup.crest_node})")
+    step = period / steps
+    if saves is None:
+        saves = ["v(xin)", "v(xout)", f"v({setup.clock})", "i(vsup)", "i(lm)",
+                 *[f"v({node})" for node in setup.state_nodes]]
+        if setup.crest_node:
+            saves.append(f"v({setup.crest_node})")
     return ["* steady crystal run", *setup.header, *setup.cells, *sources(setup),
             f"rm xout m1 {measure.MOTIONAL_R}",
             f"lm m1 m2 {measure.MOTIONAL_L}",
@@ -101,8 +110,8 @@ def crystal_deck(setup, state, motional_node_v, freq):
             ".control",
             "set num_threads=1",
             "save " + " ".join(saves),
-            f"tran {step:.12g} {RUN_CYCLES * period:.12g} 0 {step:.12g}",
-            "wrdata steady_run.dat " + " ".join(saves),
+            f"tran {step:.12g} {cycles * period:.12g} 0 {step:.12g}",
+            f"wrdata {name}.dat " + " ".join(saves),
             ".endc",
             ".end"]
 
@@ -324,17 +333,69 @@ def search_and_run(setup, folder):
         state = settle_state(sim, setup)
         node_m2 = state["xout"] - current * measure.MOTIONAL_R
     deck = crystal_deck(setup, state, node_m2, freq)
-    with open(os.path.join(folder, "steady_run.sp"), "w") as handle:
+    waves = batch(deck, folder, "steady_run")
+    report(waves, setup, freq)
+
+    # the fine run takes over at the last current crest of the crystal run
+    crest = last_crest(waves.vector("time"), waves.vector("i(lm)"), 1 / freq)
+    state = {node: float(waves.vector(f"v({node})")[crest]) for node in ["xin", "xout", *setup.state_nodes]}
+    node_m2 = state["xout"] - float(waves.vector("i(lm)")[crest]) * measure.MOTIONAL_R
+    fine = crystal_deck(setup, state, node_m2, freq, FINE_CYCLES, FINE_STEPS_PER_CYCLE, "steady_fine", ["v(xin)"])
+    fine_waves = batch(fine, folder, "steady_fine")
+    running = running_frequency(fine_waves.vector("time"), fine_waves.vector("v(xin)"), freq)
+    print(f"freq_running_ppm = {measure.ppm(running):.2f}")
+
+
+def batch(deck, folder, name):
+    """One deck in a batch ngspice run; its saved vectors as Waves."""
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", "steady_run.sp"], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "steady_run.log"), "w") as handle:
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     failed = [line for line in (result.stdout + result.stderr).splitlines()
               if line.strip().lower().startswith("error") or any(word in line.lower() for word in spice.FATAL)]
     if result.returncode != 0 or failed:
-        raise spice.SpiceError(f"crystal run: exit {result.returncode}; " + "; ".join(failed[:3]))
+        raise spice.SpiceError(f"{name}: exit {result.returncode}; " + "; ".join(failed[:3]))
     names = [line for line in deck if line.startswith("save ")][0].split()[1:]
-    report(Waves(os.path.join(folder, "steady_run.dat"), names), setup, freq)
+    return Waves(os.path.join(folder, f"{name}.dat"), names)
+
+
+def last_crest(time, current, period):
+    """Index of the largest motional current in the last whole period."""
+    window = np.nonzero(time >= time[-1] - period)[0]
+    if len(window) < 20:
+        raise measure.MeasureError("too few samples in the last period for a crest")
+    return int(window[np.argmax(np.abs(current[window]))])
+
+
+def running_frequency(time, xin, nominal):
+    """Mean frequency of xin over its rising crossings of its own mean,
+    after the first FINE_SKIP cycles of the hand-over."""
+    start = time[0] + FINE_SKIP / nominal
+    inside = time >= start
+    level = measure.integral(time, xin, start, time[-1]) / (time[-1] - start)
+    rises = measure.crossings(time[inside], xin[inside], level, "rise")
+    if len(rises) < FINE_CYCLES - FINE_SKIP - 2:
+        raise measure.MeasureError(f"{len(rises)} xin crossings in the fine run")
+    return (len(rises) - 1) / (rises[-1] - rises[0])
+
+
+def defined(lines):
+    return {match.group(1).lower() for line in lines
+            for match in [re.match(r"\s*\.subckt\s+(\S+)", line, re.I)] if match}
+
+
+def missing_blocks(cells):
+    """Schematics of the top's blocks that the netlist does not carry, so
+    that a run with one block extracted keeps the others as schematics."""
+    lines = []
+    have = defined(cells)
+    for block in BLOCK_FILES:
+        if block not in have:
+            with open(os.path.join(IP, f"{block}.spice")) as handle:
+                lines += [line.rstrip("\n") for line in handle]
+    return lines
 
 
 def subckt_lines(path):
@@ -351,11 +412,15 @@ def main():
         header = [line.rstrip("\n") for line in handle]
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         cells = [line.rstrip("\n") for line in handle]
-    cells += subckt_lines(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "ip", "sasxo.spice"))
+    cells += missing_blocks(cells)
+    cells += subckt_lines(os.path.join(IP, "sasxo.spice"))
     setup = Setup(header=header, cells=cells, vdd=float(os.environ["SIGNOFF_VDD"]),
                   state_nodes=STATE_NODES, settle_nodes=SETTLE_NODES, crest_node=CREST_NODE)
     run(setup, os.environ["SIGNOFF_DIR"])
 
+
+IP = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "ip")
+BLOCK_FILES = ("bias_pwl", "amp_reg", "pierce_core", "slicer", "load_caps")
 
 # nodes of the regulator and core that hold state across the hand-over
 STATE_NODES = ["xdut.xreg.hold", "xdut.xreg.gate", "xdut.xslicer.cin"]

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases through it by hand calculation with the PDK's model parameters and reported
 only faults they could show. A second reading of the plan and the specification added the
-cases R2-1 to R2-3. The table keeps each finding, the fix now in the design, and the test or
-run that covers it. A key with no colon names a part that is not built yet and stands in
+cases R2-1 to R2-3, and a reading of the first transistor cut, device by device, with runs of
+cases that no bench covered, added R3-1 to R3-3. The table keeps each finding, the fix now in
+the design, and the test or run that covers it. A key with no colon names a part that is not built yet and stands in
 signoff/pending until it is.
 
 .. list-table::
@@ -155,3 +156,77 @@ signoff/pending until it is.
      - osc_ok cleared and SETTLE restarted when tm_margin or tm_bypass changes, held low in
        bypass. The margin test is tm_margin set, en low for 10 ms, then en high.
      - osc_check, osc_check_bench
+   * - R3-1
+     - The running frequency at code 100, continued from the steady state with a step of
+       T/1000, is about -36 ppm at tt, -76 ppm at ss_cold and 0 at ff_hot, against +5, -46 and
+       +86 ppm from .ac, because the small-signal gm turns C0 into reactance that regulation
+       removes. A trim table taken from .ac is off by 30 to 90 ppm.
+     - serious
+     - steady continues its settled crystal run for 60 cycles at T/1000 and prints
+       freq_running_ppm from the last 50 rising crossings of xin. The load is not re-centred,
+       because the .ac row at ff_hot and the running frequency at ss_cold have similar margins.
+     - running_frequency (project row, three corners)
+   * - R3-2
+     - After en returns with the crystal ringing, clk_out gives a 291 ns high phase and then
+       12 cycles with high times of 77% down to 55%, because the replica floats up while
+       disabled and cin follows it through 390 kohm.
+     - serious
+     - The slicer's bias path opens while disabled (a pass switch in series with the bias
+       resistor), so cin keeps its level. The resistor is now 45 um (about 42 kohm), so cin
+       follows the level of xin while the core restarts, and the pass switch is 4 um wide, so
+       its nonlinear resistance does not rectify the larger signal current.
+     - restart_duty (project row, restart bench, three corners)
+   * - R3-3
+     - With en low and the crystal ringing, the detector follower sees about 2.27 V from gate
+       to source at ff_hot, because hold is parked at vdd and the AC-coupled gate swings below
+       vss.
+     - serious
+     - The follower gate's bias resistor returns to enb instead of vss, so while disabled
+       the gate rises to vdd beside hold and the follower sees only the swing of xin. The
+       preset of hold is a long device (l = 4 um), so hold does not reach vdd before the gate.
+       Clamp switches on the gate were tried and rejected, because their own oxide saw vdd plus
+       the coupled ripple (2.06 to 2.28 V at ff_hot). For about 1 us after en rises the
+       follower's gate-drain voltage still reaches about 2.2 V at ff_hot (open in
+       signoff/pending as detector_restart_stress).
+     - disabled_gate_stress and disabled_drain_stress (project rows, restart bench)
+
+
+Plan budgets
+------------
+
+The plan split several rows into budgets for the blocks. Four budgets were missed by the first
+cut while the rows they served were met. Each is retired here, because the row itself measures
+the combined effect at every corner, so the budget adds no protection of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 36 48
+
+   * - Budget
+     - Missed by
+     - Why the rows hold without it
+   * - Slicer edge-delay mismatch, 1 ns
+     - 1.7 ns at ss_cold, where the comparator runs at about 1 uA in weak inversion.
+     - The duty row measures offset, edge delays and the nominal error together in 30
+       mismatch runs at both ends of the amplitude range and all three corners, and its worst
+       case is 48.25 to 51.13% against 45 to 55%. The input waveform's own asymmetry partly
+       cancels the delay difference, which a budget split cannot show.
+   * - xout trough, Vdsat of M1 plus 50 mV at 0.8 Vpp
+     - 0.126 V at ff_hot at the regulated 0.63 Vpp.
+     - The budget guarded against clipping setting the amplitude. The regulator holds the
+       amplitude between 0.508 and 0.632 Vpp at the three corners, so 0.8 Vpp is never reached,
+       and the amplitude row judges the regulated value itself. At the trough M1 still
+       conducts, because steady's large-signal search finds Rn = Rm at the regulator's own
+       operating point with the envelope drift under 0.01%.
+   * - Breakpoint between -30 and -10 C
+     - -3 C at ss, 1.62 V and -36 C at ff, 1.98 V.
+     - The breakpoint is a means to the drift rows, which measure the departure of Rn from its
+       27 C value at -40, -30, -20, -10, 0, 27, 55 and 85 C for every process and supply corner
+       and in 30 mismatch runs. Their worst case is 8.1% against 15%.
+   * - Start-up branches under 1% of their loops
+     - The Vgs start-up's sense branch draws 0.21 uA, 12% of the loop current, statically.
+     - The rule is meant for current that a start-up branch injects into its loop, which
+       would move the bias. The sense branch draws from vdd to vss beside the loop and injects
+       nothing, and the kick devices, which do inject, carry under 0.001% at the end of every
+       start (powerup checks them at every corner). The sense current costs 0.3 uA of supply
+       against a margin of more than 0.5 mA.

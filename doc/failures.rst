@@ -110,3 +110,33 @@ Hand-over at the wrong current
    The crystal run first took over at the last trial current, 1.6% in Rn from the root. Near
    equilibrium the envelope moves too slowly to correct that in 300 cycles, so the amplitude
    read 3% low on the stand-in. The crystal now takes over with the interpolated current.
+
+Restart and layout
+------------------
+
+Slicer bias after a restart
+   With en low the replica's foot switch is off, so the replica floated up to 1.36 V and cin
+   followed it through 390 kohm. After en rose, cin needed about 0.6 us to return and clk_out
+   gave a 291 ns high phase and a dozen cycles of 55 to 77%. A pass switch now opens the bias
+   path while disabled, so cin keeps its level.
+
+Slicer bias too slow for the core's restart
+   With cin held, the restart bench at ss_cold still gave 37 to 59% for several microseconds,
+   because the level of xin moves by about 100 mV while the core and regulator recover, and a
+   0.6 us bias path let that through. At 110 kohm the worst cycle was still 55.8%. At 42 kohm
+   cin follows, but the minimum-size pass switch, a large share of the path's resistance at
+   ss, -40 C, then rectified the signal current: the slicer bench read 53.9% without mismatch
+   and up to 59.6% with it. A 4 um switch removes this, giving 48.8 to 50.1% over 15
+   mismatch runs at ss_cold and 48.4 to 52.3% for every cycle after a restart there
+   (schematic runs of the slicer and restart benches).
+
+Supply ammeters ringing
+   The first powerup monitors read the start-up kick through a voltage source driving a
+   copy of the kick device. Under trapezoidal integration the source current rang by
+   +-73 nA from step to step, which read as 4.3% of the loop. The copies' own device currents
+   are read now.
+
+Restart bench started unsettled
+   The first restart deck dropped en at 20 us, while the level of xin was still settling
+   through Rf from its zero-amplitude value, so the slicer saw a drift that no real restart
+   has. en now drops at 60 us, with coarse steps before and steps under 0.5 ns from 58 us.

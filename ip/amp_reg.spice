@@ -2,59 +2,102 @@
 
 * enable
 xinv_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate, minimum size
-xinv_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xoff_ref iref enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ parks the tail gate at vss
-xoff_det ibias_det enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xoff_pull pull en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xinv_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoff_ref iref enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ parks the tail gate at vss
+xoff_det ibias_det enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoff_pull pull en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * the hold node is parked at vdd while disabled, which reads as zero amplitude,
 * so a restart begins with the full core current instead of a stale reading
-xpreset hold en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpreset hold en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow, so hold rises no faster than the gate
 
 * iref input and tail
 * the drop resistor lowers the input drain to about the tail drain voltage, which
 * removes a 4% copy error from output conductance
 xref_drop iref ref_drain vss sky130_fd_pr__res_high_po w=0.35 l=38 $ about 0.35 V at 10 uA
-xref_in ref_drain iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ moderate inversion, vdsat near 0.1 V
-xtail tail iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ matched to the input
+xref_in ref_drain iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=7.25 pd=41.16 ps=51.45 $ moderate inversion, vdsat near 0.1 V
+xtail tail iref vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=7.25 pd=41.16 ps=51.45 $ matched to the input
 
 * steering pair
-xpair_core icore level tail vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=321.16 ps=321.16 $ weak inversion for the steepest split
-xpair_dump vdd shift tail vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=321.16 ps=321.16
+xpair_core icore level tail vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=24.65 pd=164.64 ps=174.93 $ weak inversion for the steepest split
+xpair_dump vdd shift tail vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=24.65 pd=164.64 ps=174.93
 
 * detector bias
-xdet_in ibias_det ibias_det vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 2 uA input
-xdet_copy pull ibias_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ about 0.45 uA
-xpull_diode pull pull vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=11.16 ps=11.16
-xpull_det_a hold pull vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ about 0.09 uA a unit
-xpull_det_b hold pull vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xpull_det_c hold pull vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xpull_det_d hold pull vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xpull_rep_a replica pull vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xpull_rep_b replica pull vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xpull_rep_c replica pull vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xpull_rep_d replica pull vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xsink_det_a level ibias_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ about 0.11 uA a unit
-xsink_det_b level ibias_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xsink_rep_a shift ibias_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xsink_rep_b shift ibias_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xdet_in ibias_det ibias_det vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA input
+xdet_copy pull ibias_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.45 uA
+xpull_diode pull pull vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpull_det_a hold pull vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.09 uA a unit
+xpull_det_b hold pull vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpull_det_c hold pull vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpull_det_d hold pull vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpull_rep_a replica pull vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpull_rep_b replica pull vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpull_rep_c replica pull vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpull_rep_d replica pull vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_det_a level ibias_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.11 uA a unit
+xsink_det_b level ibias_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_rep_a shift ibias_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_rep_b shift ibias_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ac coupling
 * both follower gates sit at vss in dc, so the reading does not depend on the dc of xin
+* the bias resistor returns to enb, so while disabled the gate rises to vdd beside hold
+* and the follower sees only the swing of xin. A clamp switch on the gate is avoided
+* because its own oxide would see vdd plus the ripple of the coupled current.
 xcouple gate xin sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ 1.5 pF, ten times the follower gate; bottom plate on the driven pin
-xgate_bias gate vss vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 0.5 Mohm, 0.75 us high-pass, 2 uS on xin
+xgate_bias_1 gate gate_bias_1 vss sky130_fd_pr__res_high_po w=0.35 l=55.555 $ 0.5 Mohm in 9 bars, 0.75 us high-pass, 2 uS on xin
+xgate_bias_2 gate_bias_1 gate_bias_2 vss sky130_fd_pr__res_high_po w=0.35 l=55.555
+xgate_bias_3 gate_bias_2 gate_bias_3 vss sky130_fd_pr__res_high_po w=0.35 l=55.555
+xgate_bias_4 gate_bias_3 gate_bias_4 vss sky130_fd_pr__res_high_po w=0.35 l=55.555
+xgate_bias_5 gate_bias_4 gate_bias_5 vss sky130_fd_pr__res_high_po w=0.35 l=55.555
+xgate_bias_6 gate_bias_5 gate_bias_6 vss sky130_fd_pr__res_high_po w=0.35 l=55.555
+xgate_bias_7 gate_bias_6 gate_bias_7 vss sky130_fd_pr__res_high_po w=0.35 l=55.555
+xgate_bias_8 gate_bias_7 gate_bias_8 vss sky130_fd_pr__res_high_po w=0.35 l=55.555
+xgate_bias_9 gate_bias_8 enb vss sky130_fd_pr__res_high_po w=0.35 l=55.555
 
 * detector and replica followers, each in its own n-well
-xfollow follow_drain gate hold hold sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ weak inversion at 0.14 uA
-xfollow_sw follow_drain en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
-xrep rep_drain vss replica replica sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ matched to the follower
-xrep_sw rep_drain en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xfollow follow_drain gate hold hold sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ weak inversion at 0.14 uA
+xfollow_sw follow_drain en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrep rep_drain vss replica replica sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ matched to the follower
+xrep_sw rep_drain en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold hold vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 3.9 pF, decay of about 2 us
 
 * level shift and offset
 * both sides drop by 0.16 V so the tail keeps headroom under icore at ss, -40 C,
 * and the longer replica resistor sets the 0.17 V offset that keeps the split near zero at rest
-xdrop_det hold level vss sky130_fd_pr__res_high_po w=0.35 l=700 $ 0.7 Mohm
-xdrop_rep replica shift vss sky130_fd_pr__res_high_po w=0.35 l=1460 $ 1.46 Mohm
+xdrop_det_1 hold drop_det_1 vss sky130_fd_pr__res_high_po w=0.35 l=63.635 $ 0.7 Mohm in 11 bars
+xdrop_det_2 drop_det_1 drop_det_2 vss sky130_fd_pr__res_high_po w=0.35 l=63.635
+xdrop_det_3 drop_det_2 drop_det_3 vss sky130_fd_pr__res_high_po w=0.35 l=63.635
+xdrop_det_4 drop_det_3 drop_det_4 vss sky130_fd_pr__res_high_po w=0.35 l=63.635
+xdrop_det_5 drop_det_4 drop_det_5 vss sky130_fd_pr__res_high_po w=0.35 l=63.635
+xdrop_det_6 drop_det_5 drop_det_6 vss sky130_fd_pr__res_high_po w=0.35 l=63.635
+xdrop_det_7 drop_det_6 drop_det_7 vss sky130_fd_pr__res_high_po w=0.35 l=63.635
+xdrop_det_8 drop_det_7 drop_det_8 vss sky130_fd_pr__res_high_po w=0.35 l=63.635
+xdrop_det_9 drop_det_8 drop_det_9 vss sky130_fd_pr__res_high_po w=0.35 l=63.635
+xdrop_det_10 drop_det_9 drop_det_10 vss sky130_fd_pr__res_high_po w=0.35 l=63.635
+xdrop_det_11 drop_det_10 level vss sky130_fd_pr__res_high_po w=0.35 l=63.635
+xdrop_rep_1 replica drop_rep_1 vss sky130_fd_pr__res_high_po w=0.35 l=63.48 $ 1.46 Mohm in 23 bars, interleaved with drop_det
+xdrop_rep_2 drop_rep_1 drop_rep_2 vss sky130_fd_pr__res_high_po w=0.35 l=63.48
+xdrop_rep_3 drop_rep_2 drop_rep_3 vss sky130_fd_pr__res_high_po w=0.35 l=63.48
+xdrop_rep_4 drop_rep_3 drop_rep_4 vss sky130_fd_pr__res_high_po w=0.35 l=63.48
+xdrop_rep_5 drop_rep_4 drop_rep_5 vss sky130_fd_pr__res_high_po w=0.35 l=63.48
+xdrop_rep_6 drop_rep_5 drop_rep_6 vss sky130_fd_pr__res_high_po w=0.35 l=63.48
+xdrop_rep_7 drop_rep_6 drop_rep_7 vss sky130_fd_pr__res_high_po w=0.35 l=63.48
+xdrop_rep_8 drop_rep_7 drop_rep_8 vss sky130_fd_pr__res_high_po w=0.35 l=63.48
+xdrop_rep_9 drop_rep_8 drop_rep_9 vss sky130_fd_pr__res_high_po w=0.35 l=63.48
+xdrop_rep_10 drop_rep_9 drop_rep_10 vss sky130_fd_pr__res_high_po w=0.35 l=63.48
+xdrop_rep_11 drop_rep_10 drop_rep_11 vss sky130_fd_pr__res_high_po w=0.35 l=63.48
+xdrop_rep_12 drop_rep_11 drop_rep_12 vss sky130_fd_pr__res_high_po w=0.35 l=63.48
+xdrop_rep_13 drop_rep_12 drop_rep_13 vss sky130_fd_pr__res_high_po w=0.35 l=63.48
+xdrop_rep_14 drop_rep_13 drop_rep_14 vss sky130_fd_pr__res_high_po w=0.35 l=63.48
+xdrop_rep_15 drop_rep_14 drop_rep_15 vss sky130_fd_pr__res_high_po w=0.35 l=63.48
+xdrop_rep_16 drop_rep_15 drop_rep_16 vss sky130_fd_pr__res_high_po w=0.35 l=63.48
+xdrop_rep_17 drop_rep_16 drop_rep_17 vss sky130_fd_pr__res_high_po w=0.35 l=63.48
+xdrop_rep_18 drop_rep_17 drop_rep_18 vss sky130_fd_pr__res_high_po w=0.35 l=63.48
+xdrop_rep_19 drop_rep_18 drop_rep_19 vss sky130_fd_pr__res_high_po w=0.35 l=63.48
+xdrop_rep_20 drop_rep_19 drop_rep_20 vss sky130_fd_pr__res_high_po w=0.35 l=63.48
+xdrop_rep_21 drop_rep_20 drop_rep_21 vss sky130_fd_pr__res_high_po w=0.35 l=63.48
+xdrop_rep_22 drop_rep_21 drop_rep_22 vss sky130_fd_pr__res_high_po w=0.35 l=63.48
+xdrop_rep_23 drop_rep_22 shift vss sky130_fd_pr__res_high_po w=0.35 l=63.48
 
 .ends amp_reg

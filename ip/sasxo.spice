@@ -10,12 +10,16 @@ xreg vdd vss en xin iref ibias_det icore amp_reg
 xcore vdd vss en tm_margin xin xout icore pierce_core
 xslicer vdd vss en tm_bypass ext_clk xin clk_out slicer
 xloads vss xin xout trim0 trim1 trim2 load_caps
-
-* estimated wire loads until the blocks are drawn
-cwire_xin xin vss 60f
-cwire_xout xout vss 60f
-cwire_iref iref vss 10f
-cwire_ibias_det ibias_det vss 10f
-cwire_icore icore vss 15f
-cwire_clk_out clk_out vss 20f
+xwires vss xin xout iref ibias_det icore clk_out sasxo_wires
 .ends sasxo
+
+* wires between the blocks until the top is drawn, as met3 at 0.1 fF/um over the
+* lengths that layout/draw.py --wires gives for its floorplan
+.subckt sasxo_wires vss xin xout iref ibias_det icore clk_out
+cwire_xin xin vss 18f $ 182 um from the load array to the core, regulator and slicer
+cwire_xout xout vss 1f $ 7 um, the core's strap sits over the array's
+cwire_iref iref vss 22f $ 223 um from the bias generator to the regulator
+cwire_ibias_det ibias_det vss 23f $ 225 um beside iref
+cwire_icore icore vss 8f $ 81 um from the regulator to the core
+cwire_clk_out clk_out vss 20f $ not in the floorplan: the slicer to the macro edge and the first buffer
+.ends sasxo_wires

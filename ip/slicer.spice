@@ -3,7 +3,9 @@
 * coupling and bias
 * bottom plate on xin, where the 18 pF load swamps its parasitic
 xcouple cin xin sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF, about 80% of the swing reaches cin
-xbias rep cin vss sky130_fd_pr__res_high_po w=0.35 l=400 $ about 390 kohm, corner near 270 khz, settles in 5 us
+xbias rep_pass cin vss sky130_fd_pr__res_high_po w=0.35 l=45 $ about 42 kohm, corner near 2.5 mhz, so cin follows the level of xin as the core restarts
+* the replica floats up while disabled, so the bias path opens and cin keeps its level for the next enable
+xbias_pass rep_pass en rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so its own nonlinear resistance stays small beside the 42 kohm
 
 * comparator
 xcomp_n cout cin comp_foot vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 10 um2 for about 0.7 mV trip sigma

@@ -160,6 +160,7 @@ def powerup_case(folder, taus=(10e-6, 5e-6), rings=(0.0, 0.0), core=120e-6, kick
     np.savetxt(folder / "powerup.dat", np.column_stack(columns))
     op = {name: finals[name] * op_scale for name in ("core", "iref", "xin", "cin")}
     op["core"] = -op["core"]
+    op.update(off_at=250e-6, on_at=270e-6, end_at=520e-6)
     (folder / "powerup_op.txt").write_text("".join(f"{name} = {value:e}\n" for name, value in op.items()))
 
 
@@ -188,27 +189,108 @@ def test_powerup_worst_overshoot_of_both_starts(tmp_path, rings):
     assert values["bias_overshoot_pct"] == pytest.approx(max(expected), abs=0.02)
 
 
-def test_powerup_dead_circuit_fails(tmp_path):
+# a start that ends away from the operating point reads as unsettled for its
+# whole 250 us window, over the 200 us row
+
+def test_powerup_dead_circuit_unsettled(tmp_path):
     powerup_case(tmp_path, core=1e-9)
     status, values, error = run("post_powerup.py", tmp_path)
-    assert status != 0 and "half the design" in error
-    assert "settle_us" not in values
+    assert status == 0 and "half the design" in error
+    assert values["settle_us"] == pytest.approx(250, abs=0.01)
+    assert "bias_overshoot_pct" not in values
 
 
-def test_powerup_kick_left_on_fails(tmp_path):
+def test_powerup_kick_left_on_unsettled(tmp_path):
     powerup_case(tmp_path, kick=0.1e-6)
     status, values, error = run("post_powerup.py", tmp_path)
-    assert status != 0 and "kick" in error
+    assert status == 0 and "kick" in error
+    assert values["settle_us"] == pytest.approx(250, abs=0.01)
 
 
 def test_powerup_disagrees_with_operating_point(tmp_path):
     powerup_case(tmp_path, op_scale=1.05)
     status, values, error = run("post_powerup.py", tmp_path)
-    assert status != 0 and "operating point" in error
+    assert status == 0 and "operating point" in error
+    assert values["settle_us"] == pytest.approx(250, abs=0.01)
 
 
 def test_powerup_garbled(tmp_path):
     powerup_case(tmp_path)
     (tmp_path / "powerup_op.txt").write_text("core = 1.2e-4\niref = ??\n")
     status, values, _ = run("post_powerup.py", tmp_path)
+    assert status != 0 and not values
+
+
+def restart_case(folder, bad_cycles=5, bad_duty=0.62, stress=(0.8, 1.2), vdd=1.8):
+    """en low from 2 us to 3 us; after en rises the clock runs bad_cycles
+    cycles at bad_duty, then 50%. stress is the gate-source swing of the
+    follower and of the comparator while disabled."""
+    step = 0.2e-9
+    time = np.arange(0, 10e-6, step)
+    off, on = 2e-6, 3e-6
+    en = np.where((time > off) & (time < on), 0.0, vdd)
+    period = 100e-9
+    phase = (time - on) / period
+    duty = np.where(phase < bad_cycles, bad_duty, 0.5)
+    clk = np.where(((phase % 1) < duty) & (time > on), vdd, 0.0)
+    clk[time <= off] = np.where(((time[time <= off] / period) % 1) < 0.5, vdd, 0.0)
+    ring = np.sin(2 * math.pi * time / period)
+    signals = {
+        "en": en, "clk": clk, "vdd": np.full_like(time, vdd),
+        "gate": 0.5 * stress[0] * ring, "hold": np.full_like(time, 0.5 * stress[0]), "follow_drain": np.zeros_like(time),
+        "cin": 0.6 + 0.5 * stress[1] * ring, "cout": np.full_like(time, vdd), "comp_foot": np.full_like(time, 0.6),
+        "xin": 0.5 + 0.3 * ring,
+    }
+    columns = []
+    for name in ("en", "clk", "vdd", "gate", "hold", "follow_drain", "cin", "cout", "comp_foot", "xin"):
+        columns += [time, signals[name]]
+    np.savetxt(folder / "restart.dat", np.column_stack(columns))
+    return on, period
+
+
+def test_restart_known_settling(tmp_path):
+    on, period = restart_case(tmp_path, bad_cycles=5)
+    status, values, error = run("post_restart.py", tmp_path)
+    assert status == 0, error
+    # the first good cycle starts on the sixth rising edge after en
+    assert values["settle_us"] == pytest.approx(5 * period * 1e6, abs=0.002)
+
+
+def test_restart_good_from_the_start(tmp_path):
+    restart_case(tmp_path, bad_cycles=0)
+    status, values, error = run("post_restart.py", tmp_path)
+    assert status == 0, error
+    assert values["settle_us"] < 0.01
+
+
+@pytest.mark.parametrize("stress", [(0.6, 1.0), (2.2, 0.2)])
+def test_restart_worst_stress_either_device(tmp_path, stress):
+    restart_case(tmp_path, stress=stress)
+    status, values, error = run("post_restart.py", tmp_path)
+    assert status == 0, error
+    # hold sits at the top of the gate swing, so the follower sees the whole swing;
+    # the comparator's source is vdd, 1.2 V above the centre of its gate swing
+    follower = stress[0]
+    comparator = 1.8 - 0.6 + 0.5 * stress[1]
+    assert values["amp_reg.xfollow_vgs_v"] == pytest.approx(follower, abs=0.01)
+    assert values["disabled_vgs_v"] == pytest.approx(max(follower, comparator), abs=0.01)
+
+
+def test_restart_never_good_fails(tmp_path):
+    restart_case(tmp_path, bad_cycles=1000)
+    status, values, error = run("post_restart.py", tmp_path)
+    assert status != 0 and "settle_us" not in values
+
+
+def test_restart_garbled(tmp_path):
+    restart_case(tmp_path)
+    text = (tmp_path / "restart.dat").read_text().splitlines()
+    text[10] = text[10].replace(" ", " x", 1)
+    (tmp_path / "restart.dat").write_text("\n".join(text))
+    status, values, _ = run("post_restart.py", tmp_path)
+    assert status != 0 and not values
+
+
+def test_restart_missing(tmp_path):
+    status, values, _ = run("post_restart.py", tmp_path)
     assert status != 0 and not values

@@ -3,6 +3,7 @@ import math
 import os
 from contextlib import redirect_stdout
 
+import numpy as np
 import pytest
 
 import measure
@@ -39,6 +40,22 @@ def expected_amplitude():
     return low
 
 
+def running_ppm(gm):
+    """Zero-reactance frequency with the crystal of a transconductor gm and
+    its loads, against 10 MHz."""
+    freq = np.linspace(9.996e6, 10.004e6, 400)
+    impedance = []
+    for f in freq:
+        s = 2j * math.pi * f
+        c0 = measure.SHUNT_C
+        admittance = np.array([[s * (C1 + c0), -s * c0], [gm - s * c0, s * (C2 + c0)]])
+        v1, v2 = np.linalg.solve(admittance, np.array([1.0, -1.0]))
+        impedance.append(v1 - v2)
+    impedance = np.array(impedance)
+    f0, _ = measure.crystal_zero(freq, impedance.real, impedance.imag)
+    return measure.ppm(f0)
+
+
 def test_search_finds_known_amplitude(tmp_path):
     with open(CASE) as handle:
         cells = [line.rstrip("\n") for line in handle]
@@ -53,3 +70,29 @@ def test_search_finds_known_amplitude(tmp_path):
     assert int(values["clk_edges"]) == 100
     assert float(values["duty_pct"]) == pytest.approx(50, abs=1)
     assert float(values["envelope_drift_pct"]) < 1
+    # at the regulated amplitude the large-signal gm sets the running frequency
+    expected = running_ppm(describing_gm(expected_amplitude()))
+    assert float(values["freq_running_ppm"]) == pytest.approx(expected, abs=5)
+
+
+def test_running_frequency_known_answer():
+    freq = 10e6 * (1 + 20e-6)
+    time = np.arange(0, 60 / freq, 1 / freq / 1000)
+    xin = 0.5 + 0.3 * np.sin(2 * math.pi * freq * time + 0.4) + 0.02 * np.sin(4 * math.pi * freq * time)
+    result = steady.running_frequency(time, xin, 10e6)
+    assert measure.ppm(result) == pytest.approx(20, abs=0.1)
+
+
+def test_running_frequency_too_short_fails():
+    time = np.arange(0, 20e-7, 1e-10)
+    with pytest.raises(measure.MeasureError):
+        steady.running_frequency(time, np.sin(2 * math.pi * 10e6 * time), 10e6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_last_crest(sign):
+    period = 100e-9
+    time = np.arange(0, 10 * period, period / 200)
+    current = sign * 1e-3 * np.cos(2 * math.pi * (time - 9.3 * period) / period)
+    index = steady.last_crest(time, current, period)
+    assert time[index] == pytest.approx(9.3 * period, abs=period / 200)

@@ -1,0 +1,43 @@
+restart: en low for 10 us with the crystal ringing, then high
+.include ip/sasxo.spice
+
+* en drops at 60 us, once xin's own level has settled through rf, and rises at 70 us
+vsup vdd 0 {vdd}
+ven en_drive 0 pwl(0 {vdd} 60u {vdd} 60.01u 0 70u 0 70.01u {vdd})
+ren en_drive en 1k
+vtm tm_margin 0 0
+vbypass tm_bypass 0 0
+vext ext_clk 0 0
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2_drive 0 {vdd}
+rtrim2 trim2_drive trim2 1k
+
+xdut vdd 0 xin xout en tm_margin tm_bypass ext_clk trim0 trim1 trim2 clk_out sasxo
+xbuf clk_out 0 0 vdd vdd clk_buf sky130_fd_sc_hd__buf_2
+cnext clk_buf 0 10f
+
+* crystal; a charge step on the motional capacitance at 0.1 us sets it ringing
+* at about the regulated motional current (0.43 mA peak), and the charge only
+* circulates through cm, so the pins see no step
+rm xout m1 60
+lm m1 m2 21.128m
+cm m2 xin 12f
+c0 xin xout 3p
+ikick m2 xin pulse(0 6.2m 100n 0.1n 0.1n 1n 1)
+
+* steps of up to T/20 settle xin's level through rf cheaply, and trapezoidal
+* integration keeps the crystal's amplitude; from 58 us the corners of this pulse
+* train hold every step under 0.5 ns, so the clock edges are timed finely
+vpace pace 0 pulse(0 1 58u 0.5n 0.5n 0.5n 2n)
+rpace pace 0 1meg
+
+.options method=trap
+.control
+save v(en) v(clk_buf) v(xin) v(vdd)
+save v(xdut.xreg.gate) v(xdut.xreg.hold) v(xdut.xreg.follow_drain)
+save v(xdut.xslicer.cin) v(xdut.xslicer.cout) v(xdut.xslicer.comp_foot)
+tran 1n 82u 0 5n
+wrdata restart.dat v(en) v(clk_buf) v(vdd) v(xdut.xreg.gate) v(xdut.xreg.hold) v(xdut.xreg.follow_drain) v(xdut.xslicer.cin) v(xdut.xslicer.cout) v(xdut.xslicer.comp_foot) v(xin)
+.endc
+.end
