@@ -70,9 +70,10 @@ def test_search_finds_known_amplitude(tmp_path):
     assert int(values["clk_edges"]) == 100
     assert float(values["duty_pct"]) == pytest.approx(50, abs=1)
     assert float(values["envelope_drift_pct"]) < 1
-    # at the regulated amplitude the large-signal gm sets the running frequency
+    # at the regulated amplitude the large-signal gm sets the running frequency; the
+    # T/1000 step reads 3.3 ppm low and the harmonics move it by about 2 ppm more
     expected = running_ppm(describing_gm(expected_amplitude()))
-    assert float(values["freq_running_ppm"]) == pytest.approx(expected, abs=5)
+    assert float(values["freq_running_ppm"]) == pytest.approx(expected - 3.3, abs=3)
 
 
 def test_running_frequency_known_answer():
