@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: negres drift steady slicer powerup bypass restart mc layout selftest check crossings
+.PHONY: negres drift steady slicer powerup bypass restart mc layout picture selftest check crossings
 
 negres drift steady slicer powerup bypass restart:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
@@ -15,6 +15,9 @@ mc:
 
 layout:
 	$(PYTHON_EXE) layout/draw.py
+
+picture: layout
+	$(PYTHON_EXE) doc/layout_picture.py
 
 selftest:
 	$(PYTHON) -m pytest -q tests

@@ -1,9 +1,9 @@
 restart: en low for 10 us with the crystal ringing, then high
 .include ip/sasxo.spice
 
-* en drops at 60 us, once xin's own level has settled through rf, and rises at 70 us
+* en drops at 40 us, once xin's own level has settled through rf, and rises at 50 us
 vsup vdd 0 {vdd}
-ven en_drive 0 pwl(0 {vdd} 60u {vdd} 60.01u 0 70u 0 70.01u {vdd})
+ven en_drive 0 pwl(0 {vdd} 40u {vdd} 40.01u 0 50u 0 50.01u {vdd})
 ren en_drive en 1k
 vtm tm_margin 0 0
 vbypass tm_bypass 0 0
@@ -27,9 +27,9 @@ c0 xin xout 3p
 ikick m2 xin pulse(0 6.2m 100n 0.1n 0.1n 1n 1)
 
 * steps of up to T/20 settle xin's level through rf cheaply, and trapezoidal
-* integration keeps the crystal's amplitude; from 58 us the corners of this pulse
-* train hold every step under 0.5 ns, so the clock edges are timed finely
-vpace pace 0 pulse(0 1 58u 0.5n 0.5n 0.5n 2n)
+* integration keeps the crystal's amplitude; from 49 us the corners of this pulse
+* train hold every step under 1 ns, so the clock edges are timed finely
+vpace pace 0 pulse(0 1 49u 1n 1n 1n 4n)
 rpace pace 0 1meg
 
 .options method=trap
@@ -37,7 +37,7 @@ rpace pace 0 1meg
 save v(en) v(clk_buf) v(xin) v(vdd)
 save v(xdut.xreg.gate) v(xdut.xreg.hold) v(xdut.xreg.follow_drain)
 save v(xdut.xslicer.cin) v(xdut.xslicer.cout) v(xdut.xslicer.comp_foot)
-tran 1n 82u 0 5n
+tran 1n 62u 0 5n
 wrdata restart.dat v(en) v(clk_buf) v(vdd) v(xdut.xreg.gate) v(xdut.xreg.hold) v(xdut.xreg.follow_drain) v(xdut.xslicer.cin) v(xdut.xslicer.cout) v(xdut.xslicer.comp_foot) v(xin)
 .endc
 .end

@@ -10,11 +10,13 @@ import numpy as np
 import measure
 import spice
 
-# search budget, in points and cycles
+# search budget, in points and cycles; the first current sits near the
+# regulated motional current of every corner (0.40 to 0.43 mA)
 MAX_POINTS = 6
 CLOSE_OHM = 0.25
-FIRST_CURRENT = 0.35e-3
-GROWTH = 1.4
+FIRST_CURRENT = 0.41e-3
+GROWTH = 1.15
+SEARCH_STEPS_PER_CYCLE = 50
 MIN_HOLD_CYCLES = 150
 FIRST_HOLD_CYCLES = 650
 MAX_HOLD_CYCLES = 1500
@@ -22,16 +24,17 @@ CHECK_CYCLES = 10
 SETTLED_V = 0.1e-3
 PHASOR_CYCLES = 20
 
-# crystal run
+# crystal run; trapezoidal integration keeps the envelope at any step, and
+# only the frequency, which this run does not report, needs a finer one
 RUN_CYCLES = 300
 REPORT_CYCLES = 100
-STEPS_PER_CYCLE = 200
+STEPS_PER_CYCLE = 100
 MAX_DRIFT = 0.01
 
-# running frequency, from a fine-step continuation of the crystal run; trapezoidal
-# integration at T/200 reads about 80 ppm high, at T/1000 about 3 ppm
-FINE_CYCLES = 60
-FINE_SKIP = 10
+# running frequency, from a fine-step continuation of the crystal run; the
+# trapezoidal step reads it 330 ppm low at T/100 and 3.3 ppm low at T/1000
+FINE_CYCLES = 55
+FINE_SKIP = 5
 FINE_STEPS_PER_CYCLE = 1000
 
 # the drive ramps in over 50 us, and later steps are smoothed over 1 us
@@ -142,7 +145,7 @@ class Search:
         self.sim.command("delete all")
         self.sim.command(f"stop when time > {target:.12g}")
         if not self.started:
-            step = self.period / 100
+            step = self.period / SEARCH_STEPS_PER_CYCLE
             self.sim.command(f"tran {step:.12g} {self.period * 20000:.12g} 0 {step:.12g}")
             self.started = True
         else:
@@ -302,17 +305,17 @@ def report(sim, setup, freq):
         raise measure.MeasureError(f"envelope drifts {drift * 100:.2f}% over the last {REPORT_CYCLES} cycles")
 
 
-def run(setup, folder):
+def run(setup, folder, fine=True):
     # libngspice writes its model-check log into the working folder
     home = os.getcwd()
     os.chdir(os.path.abspath(folder))
     try:
-        search_and_run(setup, folder)
+        search_and_run(setup, folder, fine)
     finally:
         os.chdir(home)
 
 
-def search_and_run(setup, folder):
+def search_and_run(setup, folder, fine=True):
     with open(os.path.join(folder, "steady.log"), "w") as log:
         sim = spice.Ngspice(log)
         sim.circuit(drive_deck(setup))
@@ -335,14 +338,16 @@ def search_and_run(setup, folder):
     deck = crystal_deck(setup, state, node_m2, freq)
     waves = batch(deck, folder, "steady_run")
     report(waves, setup, freq)
+    if not fine:
+        return
 
     # the fine run takes over at the last current crest of the crystal run
     crest = last_crest(waves.vector("time"), waves.vector("i(lm)"), 1 / freq)
     state = {node: float(waves.vector(f"v({node})")[crest]) for node in ["xin", "xout", *setup.state_nodes]}
     node_m2 = state["xout"] - float(waves.vector("i(lm)")[crest]) * measure.MOTIONAL_R
-    fine = crystal_deck(setup, state, node_m2, freq, FINE_CYCLES, FINE_STEPS_PER_CYCLE, "steady_fine", ["v(xin)"])
+    fine = crystal_deck(setup, state, node_m2, freq, FINE_CYCLES, FINE_STEPS_PER_CYCLE, "steady_fine", ["i(lm)"])
     fine_waves = batch(fine, folder, "steady_fine")
-    running = running_frequency(fine_waves.vector("time"), fine_waves.vector("v(xin)"), freq)
+    running = running_frequency(fine_waves.vector("time"), fine_waves.vector("i(lm)"), freq)
     print(f"freq_running_ppm = {measure.ppm(running):.2f}")
 
 
@@ -369,15 +374,15 @@ def last_crest(time, current, period):
     return int(window[np.argmax(np.abs(current[window]))])
 
 
-def running_frequency(time, xin, nominal):
-    """Mean frequency of xin over its rising crossings of its own mean,
-    after the first FINE_SKIP cycles of the hand-over."""
-    start = time[0] + FINE_SKIP / nominal
-    inside = time >= start
-    level = measure.integral(time, xin, start, time[-1]) / (time[-1] - start)
-    rises = measure.crossings(time[inside], xin[inside], level, "rise")
+def running_frequency(time, current, nominal):
+    """Mean frequency of the motional current over its rising zero crossings,
+    after the first FINE_SKIP cycles of the hand-over. The crystal's series
+    capacitance blocks any drift of the pins' level, which would move the
+    crossings of a pin voltage by tens of ps over the run."""
+    inside = time >= time[0] + FINE_SKIP / nominal
+    rises = measure.crossings(time[inside], current[inside], 0.0, "rise")
     if len(rises) < FINE_CYCLES - FINE_SKIP - 2:
-        raise measure.MeasureError(f"{len(rises)} xin crossings in the fine run")
+        raise measure.MeasureError(f"{len(rises)} motional current crossings in the fine run")
     return (len(rises) - 1) / (rises[-1] - rises[0])
 
 
@@ -416,7 +421,7 @@ def main():
     cells += subckt_lines(os.path.join(IP, "sasxo.spice"))
     setup = Setup(header=header, cells=cells, vdd=float(os.environ["SIGNOFF_VDD"]),
                   state_nodes=STATE_NODES, settle_nodes=SETTLE_NODES, crest_node=CREST_NODE)
-    run(setup, os.environ["SIGNOFF_DIR"])
+    run(setup, os.environ["SIGNOFF_DIR"], fine="--no-running-frequency" not in sys.argv[1:])
 
 
 IP = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "ip")

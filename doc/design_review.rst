@@ -162,8 +162,9 @@ signoff/pending until it is.
        +86 ppm from .ac, because the small-signal gm turns C0 into reactance that regulation
        removes. A trim table taken from .ac is off by 30 to 90 ppm.
      - serious
-     - steady continues its settled crystal run for 60 cycles at T/1000 and prints
-       freq_running_ppm from the last 50 rising crossings of xin. The load is not re-centred,
+     - steady continues its settled crystal run for 55 cycles at T/1000 and prints
+       freq_running_ppm from the last 50 rising zero crossings of the motional current,
+       which no drift of the pins' level can move. The load is not re-centred,
        because the .ac row at ff_hot and the running frequency at ss_cold have similar margins.
      - running_frequency (project row, three corners)
    * - R3-2

@@ -59,8 +59,10 @@ def running_ppm(gm):
 def test_search_finds_known_amplitude(tmp_path):
     with open(CASE) as handle:
         cells = [line.rstrip("\n") for line in handle]
+    # the stand-in's clock follows xin with no delay, so 1 ns of RC keeps its
+    # edges clear of the xin crossings that bound the count
     setup = steady.Setup(header=[], cells=cells, vdd=1.8,
-                         load=["rbuffer clk_out clk_buf 100", "cnext clk_buf 0 10f"])
+                         load=["rbuffer clk_out clk_buf 100k", "cnext clk_buf 0 10f"])
     output = io.StringIO()
     with redirect_stdout(output):
         steady.run(setup, str(tmp_path))
@@ -70,17 +72,17 @@ def test_search_finds_known_amplitude(tmp_path):
     assert int(values["clk_edges"]) == 100
     assert float(values["duty_pct"]) == pytest.approx(50, abs=1)
     assert float(values["envelope_drift_pct"]) < 1
-    # at the regulated amplitude the large-signal gm sets the running frequency; the
-    # T/1000 step reads 3.3 ppm low and the harmonics move it by about 2 ppm more
+    # at the regulated amplitude the large-signal gm sets the running frequency,
+    # which the T/1000 step reads 3.3 ppm low
     expected = running_ppm(describing_gm(expected_amplitude()))
-    assert float(values["freq_running_ppm"]) == pytest.approx(expected - 3.3, abs=3)
+    assert float(values["freq_running_ppm"]) == pytest.approx(expected - 3.3, abs=1)
 
 
 def test_running_frequency_known_answer():
     freq = 10e6 * (1 + 20e-6)
     time = np.arange(0, 60 / freq, 1 / freq / 1000)
-    xin = 0.5 + 0.3 * np.sin(2 * math.pi * freq * time + 0.4) + 0.02 * np.sin(4 * math.pi * freq * time)
-    result = steady.running_frequency(time, xin, 10e6)
+    current = 0.4e-3 * np.sin(2 * math.pi * freq * time + 0.4)
+    result = steady.running_frequency(time, current, 10e6)
     assert measure.ppm(result) == pytest.approx(20, abs=0.1)
 
 
