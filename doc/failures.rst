@@ -140,3 +140,11 @@ Restart bench started unsettled
    The first restart deck dropped en at 20 us, while the level of xin was still settling
    through Rf from its zero-amplitude value, so the slicer saw a drift that no real restart
    has. en now drops at 60 us, with coarse steps before and steps under 0.5 ns from 58 us.
+
+Running frequency read from a pin
+   The first fine-step continuation timed the rising crossings of xin over 50 cycles. A
+   drift of 1 mV in the level of xin moves those crossings by about 50 ps, 10 ppm over the
+   run, so the stand-in oscillator read -13.7 ppm or +36.8 ppm for the same circuit
+   depending on how its level had been left. The zero crossings of the motional current,
+   which the crystal's series capacitance keeps free of any such drift, now give -28.1 ppm
+   against -28.2 ppm from the describing function and the known step error.
