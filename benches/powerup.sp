@@ -29,10 +29,9 @@ cnext clk_buf 0 10f
 
 xwires 0 xin xout iref ibias_det icore clk_out sasxo_wires
 
-* crystal at rest
-rm xout m1 60
-lm m1 m2 21.128m
-cm m2 xin 12f
+* crystal shunt capacitance; the motional branch carries no DC and is left out,
+* because over 500 us the oscillation it allows would start and move the very
+* currents that this bench compares with the operating point
 c0 xin xout 3p
 
 * monitors: copies of the start-up kicks and the loop diodes, driven from the
