@@ -34,6 +34,10 @@ xwires 0 xin xout iref ibias_det icore clk_out sasxo_wires
 * currents that this bench compares with the operating point
 c0 xin xout 3p
 
+* with no crystal, gear integration can be used, whose ammeter currents do not
+* ring from step to step as trapezoidal ones do (1.5% at ss_cold)
+.options method=gear
+
 * monitors: copies of the start-up kicks and the loop diodes, driven from the
 * bias generator's own nodes, because an extraction renumbers its devices; their
 * currents are read from the copies, since the current of a source that drives

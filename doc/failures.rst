@@ -148,3 +148,11 @@ Running frequency read from a pin
    depending on how its level had been left. The zero crossings of the motional current,
    which the crystal's series capacitance keeps free of any such drift, now give -28.1 ppm
    against -28.2 ppm from the describing function and the known step error.
+
+Powerup with the blocks extracted
+   With the crystal's motional branch in the deck, its oscillation grew from the supply
+   ramp over the 500 us record and, at tt, the regulator began to steer the core current
+   before the record ended, which read as a start that never settled. The motional branch
+   carries no DC, so it is left out of powerup. The ammeters between the blocks then rang
+   by 1.5% from step to step at ss_cold under trapezoidal integration, which no longer
+   matters for a deck without the crystal, so powerup integrates with gear.
