@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -41,15 +42,37 @@ def jobs():
 
 def command(case, corner, settings, bench):
     line = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
-            "--out", f"{OUT}/{case}.{bench}"]
+            "--out", os.path.join(ROOT, OUT, f"{case}.{bench}")]
     for setting in settings:
-        line += ["--at", setting]
+        if not setting.startswith("ramp="):
+            line += ["--at", setting]
     return line
 
 
+def ramp_tree(case, settings):
+    """A copy of the project whose powerup deck has the case's supply ramp. The
+    deck sets its own ramp, which would override a value given with --at."""
+    ramp = [setting.split("=", 1)[1] for setting in settings if setting.startswith("ramp=")]
+    if not ramp:
+        return ROOT
+    tree = os.path.join(ROOT, OUT, f"{case}.tree")
+    shutil.rmtree(tree, ignore_errors=True)
+    for folder in ("ip", "benches", "signoff", "crossings", os.path.join("build", "layout")):
+        shutil.copytree(os.path.join(ROOT, folder), os.path.join(tree, folder))
+    deck = os.path.join(tree, "benches", "powerup.sp")
+    with open(deck) as handle:
+        text = handle.read()
+    if ".param ramp=10u" not in text:
+        raise SystemExit("crossings: powerup.sp no longer sets .param ramp=10u")
+    with open(deck, "w") as handle:
+        handle.write(text.replace(".param ramp=10u", f".param ramp={ramp[0]}"))
+    return tree
+
+
 def run(job):
-    case, _, _, bench = job
-    result = subprocess.run(command(*job), cwd=ROOT, capture_output=True, text=True)
+    case, _, settings, bench = job
+    folder = ramp_tree(case, settings)
+    result = subprocess.run(command(*job), cwd=folder, capture_output=True, text=True)
     with open(os.path.join(ROOT, OUT, f"{case}.{bench}.out"), "w") as handle:
         handle.write(f"exit {result.returncode}\n{result.stdout}{result.stderr}")
 
@@ -57,9 +80,13 @@ def run(job):
 def section(job, described):
     case, _, _, bench = job
     title = f"{case}, {bench}"
+    where = ""
+    ramp = [setting for setting in job[2] if setting.startswith("ramp=")]
+    if ramp:
+        where = f", in a copy of the project whose benches/powerup.sp sets .param {ramp[0]}"
     lines = [title, "-" * len(title), "",
-             f"{described[case]}; the bench judges {BENCHES.get(bench, 'bias_pwl')}.", "",
-             "::", "", "   " + " ".join(command(*job)), ""]
+             f"{described[case]}; the bench judges {BENCHES.get(bench, 'bias_pwl')}{where}.", "",
+             "::", "", "   " + " ".join(command(*job)).replace(ROOT + "/", ""), ""]
     path = os.path.join(ROOT, OUT, f"{case}.{bench}.out")
     if not os.path.exists(path):
         return lines + ["Not run.", ""], True
