@@ -47,7 +47,7 @@ signoff/pending until it is.
      - serious
      - No branch stacks two diode-connected devices. The core's PMOS mirror diode is widened
        so that its Vsg stays near 1.15 V there.
-     - negres and powerup at ss_cold; crossings run (crossings_run)
+     - negres and powerup at ss_cold; crossings run (doc/crossings.rst)
    * - DR-6
      - An NMOS follower detector cannot hold the amplitude under 0.8 Vpp at 85 C, and its
        replica cannot follow xin's DC of 0.35 to 0.7 V.
@@ -72,8 +72,9 @@ signoff/pending until it is.
      - A powerup check against the run's own final value passes a dead circuit.
      - serious
      - Final currents above half their design values and within 2% of the deck's .op, and
-       start-up branches under 1% of their loops.
-     - startup; the start-up planted fault (fault_startup); crossings run
+       start-up branches under 1% of their loops; a start that misses any of them counts as
+       unsettled for its whole window, so the startup row fails on a figure.
+     - startup; the planted fault vgs_kick_open in signoff/bias_pwl.toml; crossings run
    * - DR-10
      - A checker counting in the oscillator's domain passes a stopped-and-restarted or
        doubled-frequency oscillator.

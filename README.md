@@ -26,54 +26,29 @@ plasma-wave receiver that clocks its switched-capacitor filter from clk_out.
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, no layout yet),
-made by `signoff run signoff/sasxo.toml` at the three corners of the specification. The
-worst case over the row's corners, supplies, temperatures and mismatch samples is given.
+RESULTS_TABLE
 
-| row | figure | limit | worst | where |
-|---|---|---|---|---|
-| negres_normal | negative resistance, normal mode, lowest trim code | at least 300 ohm | 340 ohm | ss_cold, 85 C, 1.62 V |
-| negres_margin | negative resistance, tm_margin | at least 90 ohm | 110.5 ohm | ss_cold, 85 C, 1.62 V |
-| negres_normal_mc | the same, 30 mismatch runs | at least 300 ohm | 437.6 ohm | tt, sample 11 |
-| negres_margin_mc | the same in tm_margin, 30 mismatch runs | at least 90 ohm | 143.6 ohm | tt, sample 28 |
-| negres_drift | departure from the 27 C value, -40 to 85 C | at most 15% | 8.09% | ss_cold, 1.62 V |
-| negres_drift_mc | the same, 30 mismatch runs | at most 15% | 7.91% | tt, sample 8 |
-| frequency | .ac frequency at code 100 | within 100 ppm | +86.0 ppm (tt +5.0, ss_cold -45.7) | ff_hot |
-| amplitude | regulated amplitude at xin | 0.4 to 0.8 Vpp | 0.508 to 0.632 Vpp (tt 0.594) | ss_cold, ff_hot |
-| duty | slicer duty, 30 mismatch runs, 0.4 and 0.8 Vpp | 45 to 55% | 48.25 to 51.13% | tt, 0.4 Vpp |
-| duty_steady | duty of the whole circuit | 45 to 55% | 49.08 to 50.70% | tt, ss_cold |
-| supply | supply current while oscillating, 1.8 V, 27 C | at most 0.6 mA | 0.093 mA (tt 0.088) | ff process |
-| function_typical | clk_out edges in 100 crystal cycles | 100 | 100 | tt |
-| function | the same at every corner | 100 | 100 | all three |
-| startup | settling after the supply ramp or en | at most 200 us | 78.2 us | ss_cold |
-| bias_stability | core bias overshoot | at most 10% | 0.04% | ff_hot |
-| bypass_passes | ext_clk edges lost in bypass | 0 | 0 | all three |
-| bypass_quiet | clk_out with en and tm_bypass low | at most 0.18 V | 0 V | all three |
+## Layout
 
-The model, osc_check and its flow are not built yet, so their rows (model_negres, model_overshoot,
-model_squegging, logic_bench, logic_reset, flow_setup, flow_hold, flow_routed) and the stretch
-rows (startup_time, phase_noise) are not measured. No layout is drawn yet, so no figure is from an
-extracted layout, although several rows of the specification ask for one.
+pierce_core, amp_reg, bias_pwl and load_caps are drawn by `layout/draw.py` with klayout.db:
+the script holds the layers, the device primitives (a multi-finger MOS, a res_high_po bar, a
+MIM unit, taps, vias and straight wires) and the floorplan, and one module a block beside it
+places and wires that block's devices by coordinates. `make layout` writes build/layout/*.gds,
+which is never committed. The slicer stays a schematic.
 
-The benches print more than the rows judge. From the same run (schematic):
+| block | size (um) | matching |
+|---|---|---|
+| pierce_core | 85.5 x 75.9 | M1 units interdigitated 1 2 3 3 2 1 with dummies; PMOS mirror in two rows mirrored about the diode, with dummies; Rf as 25 bars of 64 um |
+| amp_reg | 82.7 x 75.4 | follower and replica side by side in mirror-image wells; pull and sink units interleaved; steering pair ABBA with dummies; level-shift resistors interleaved in one bar field |
+| bias_pwl | 142.2 x 79.9 | PMOS units in two rows, the second turned 180 degrees, diodes in the middle; ratio pair a 1-D common centroid with dummies; copy mirror cross-coupled over two rows |
+| load_caps | 195.2 x 239.8 | 1 pF MIM units, trim units interleaved point-symmetrically in each pin's region, a ring of dummy units |
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| negative resistance at code 100, corner temperature and supply (ohm) | 562 | 450 | 808 |
-| normal-to-margin ratio at code 100 | 3.01 | 2.99 | 2.88 |
-| xout trough while oscillating (V) | 0.214 | 0.343 | 0.126 |
-| PMOS source-drain voltage at the xout crest (V) | 1.18 | 0.94 | 1.42 |
-| motional current, peak (mA) | 0.428 | 0.399 | 0.415 |
-| crystal drive power (uW) | 5.5 | 4.8 | 5.2 |
-| supply current while oscillating (mA) | 0.089 | 0.065 | 0.165 |
+The blocks sit in the floorplan of `layout/draw.py` (picture below, made by
+`doc/layout_picture.py`). Until the top is drawn, the wires between the blocks are estimated
+from that floorplan (`python layout/draw.py --wires`) and stand in ip/sasxo.spice as
+capacitors.
 
-Trim sweep at tt, frequency against code 100 (ppm), normal mode: 000 +106.7, 001 +75.1, 010 +47.2,
-011 +22.3, 101 -20.2, 110 -38.5, 111 -55.1.
-
-The crystal is the specification's Butterworth-Van Dyke model (60 ohm, 12 fF, 21.128 mH,
-3 pF shunt). Negative resistance is the lowest over all eight trim codes. Frequency is the
-.ac zero-reactance frequency at code 100, where the trim sweep spans from code 000 (highest)
-to code 111 (lowest). Open items are listed in signoff/pending, which CI prints.
+![layout](doc/layout.png)
 
 ## Pins
 
@@ -91,26 +66,37 @@ to code 111 (lowest). Open items are listed in signoff/pending, which CI prints.
 ## Use
 
 The tool `signoff` must be on the PATH, with ngspice and the SKY130 PDK under $PDK_ROOT.
-Python 3 with NumPy and pytest runs the measurements and their self-tests. Only a run whose
-last line reads SIGNOFF PASS is signed off.
+Python 3 with NumPy and pytest runs the measurements and their self-tests, and a Python with
+the klayout module ($PYTHON_EXE) draws the layout. Only a run whose last line reads SIGNOFF PASS
+is signed off.
 
 Negative resistance and frequency at the typical corner:
 
     make negres
 
-All self-tests, then `signoff run` on every configuration in signoff/:
+The layouts, written to build/layout, and the picture of them in doc/layout.png:
+
+    make layout
+    make picture
+
+All self-tests, the layouts, then `signoff run` on every configuration in signoff/, side by
+side, with each verdict printed:
 
     make check
 
 Other targets run one bench at one corner (`make steady CORNER=ss_cold`, likewise drift,
-slicer, powerup and bypass), and `make mc` runs the mismatch rows.
+slicer, powerup, bypass and restart), `make mc` runs the mismatch rows, and `make crossings`
+runs the shortest bench of each block at the crossings of the ranges and writes
+doc/crossings.rst.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| ip/ | one SPICE subcircuit a block, and the top level sasxo |
+| ip/ | one SPICE subcircuit a block, and the top level sasxo with its estimated wires |
+| layout/ | draw.py (layers, device primitives, floorplan) and one module a drawn block |
 | benches/ | ngspice decks, the steady search and the measurement scripts |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | self-tests of the measurements; tests/cases holds their inputs |
-| doc/ | design review table and design failures |
+| signoff/ | the configurations (sasxo and one a drawn block), the locked limits and the pending list |
+| crossings/ | the crossings runner and its configuration |
+| tests/ | self-tests of the measurements; tests/cases holds their inputs, tests/faults the planted faults |
+| doc/ | design review, design failures, crossings, and the layout picture with its script |
