@@ -28,7 +28,7 @@ check: selftest layout
 	@mkdir -p build/check; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		cores=2; [ $$name = sasxo ] && cores=6; \
+		cores=2; [ $$name = sasxo ] && cores=12; \
 		( signoff run $$config -j $$cores > build/check/$$name.log 2>&1; \
 		  echo $$? > build/check/$$name.status ) & \
 	done; wait; \
