@@ -89,23 +89,25 @@ def section(job, described):
              "::", "", "   " + " ".join(command(*job)).replace(ROOT + "/", ""), ""]
     path = os.path.join(ROOT, OUT, f"{case}.{bench}.out")
     if not os.path.exists(path):
-        return lines + ["Not run.", ""], True
+        return lines + ["Not run.", ""], "no figure"
     with open(path) as handle:
         status, output = handle.read().split("\n", 1)
     summary = [line for line in output.splitlines() if re.match(rf"{bench} \S+( \S+=\S+)*: ", line)]
     rows = [line.strip() for line in output.splitlines() if line.startswith("row ")]
     if status != "exit 0" or not summary:
         tail = output.strip().splitlines()[-6:]
-        return lines + ["The run failed:", "", "::", ""] + ["   " + text for text in tail] + [""], True
-    missed = any(" missed " in row or "not measured" in row for row in rows)
+        return lines + ["The run failed:", "", "::", ""] + ["   " + text for text in tail] + [""], "no figure"
+    missed = "missed" if any(" missed " in row or "not measured" in row for row in rows) else ""
     return lines + ["::", ""] + ["   " + text for text in summary + rows] + [""], missed
 
 
 def main(only):
+    # names of cases or benches run only those; --doc rewrites the document alone
     chosen = [job for job in jobs() if not only or job[3] in only or job[0] in only]
     os.makedirs(os.path.join(ROOT, OUT), exist_ok=True)
-    with ThreadPoolExecutor(WORKERS) as pool:
-        list(pool.map(run, chosen))
+    if only != ["--doc"]:
+        with ThreadPoolExecutor(WORKERS) as pool:
+            list(pool.map(run, chosen))
 
     described = {case: text for case, _, _, text in CASES + RAMPS}
     lines = ["Crossings", "=========", "",
@@ -115,14 +117,23 @@ def main(only):
              "extraction and the slicer from its schematic. A row named below is judged against",
              "the specification's limit at that crossing, which the specification does not require.",
              ""]
-    missed = 0
+    sections, missed, empty = [], [], []
     for job in jobs():
-        text, bad = section(job, described)
-        lines += text
-        missed += bad
+        text, outcome = section(job, described)
+        sections += text
+        if outcome == "missed":
+            missed.append(f"{job[0]}, {job[3]}")
+        elif outcome:
+            empty.append(f"{job[0]}, {job[3]}")
+    lines += ["signoff sim words each verdict 'on the schematic'; the blocks it names as schematics in",
+              "its closing line are the slicer and the output buffer alone.", ""]
+    lines += ["A row was missed in: " + ("; ".join(missed) if missed else "none of the runs that finished") + ".", ""]
+    if empty:
+        lines += ["These runs have no figure, because they were not run or did not finish: " + "; ".join(empty) + ".", ""]
+    lines += sections
     with open(os.path.join(ROOT, "doc", "crossings.rst"), "w") as handle:
         handle.write("\n".join(lines).rstrip() + "\n")
-    print(f"{len(jobs())} runs listed, {missed} with a row missed or no figure; see doc/crossings.rst")
+    print(f"{len(jobs())} runs listed, {len(missed)} with a row missed, {len(empty)} with no figure; see doc/crossings.rst")
 
 
 if __name__ == "__main__":

@@ -26,7 +26,31 @@ plasma-wave receiver that clocks its switched-capacitor filter from clk_out.
 
 ## Results
 
+Every figure below comes from one `make check` on the committed tree: `signoff run` on each
+configuration in signoff/, at the three corners of the specification (tt; ss, res and cap
+high, 1.62 V, -40 C; ff, res and cap low, 1.98 V, 85 C). The worst case over each row's
+corners, supplies, temperatures and mismatch samples is given, with the range of all values.
+The last column names the blocks that were simulated from their extraction (Magic, capacitance
+only); every other block, and always the slicer, is its schematic, and the wires between
+blocks are the floorplan's estimates.
+
 RESULTS_TABLE
+
+signoff/sasxo.toml carries every row of the specification and the project's own rows
+(bypass, restart, running frequency); each block's configuration carries its one locked row
+with that block alone extracted, and passes DRC (the kit's KLayout deck and Magic) and LVS.
+The rows of the model, osc_check and its flow (model_negres, model_overshoot, model_squegging,
+logic_bench, logic_reset, flow_setup, flow_hold, flow_routed) and the stretch rows
+(startup_time, phase_noise) have no part behind them yet and stand in signoff/pending, which
+CI prints with the other open items.
+
+EXTRA_TABLE
+
+The crystal is the specification's Butterworth-Van Dyke model (60 ohm, 12 fF, 21.128 mH,
+3 pF shunt). Negative resistance is the lowest over all eight trim codes. The frequency row is
+the .ac zero-reactance frequency at code 100; the running frequency is steady's, from the
+zero crossings of the motional current over 50 cycles at a step of T/1000, which reads
+3.3 ppm low. The crossings of the ranges, run outside CI, are in doc/crossings.rst.
 
 ## Layout
 
@@ -45,7 +69,7 @@ which is never committed. The slicer stays a schematic.
 
 The blocks sit in the floorplan of `layout/draw.py` (picture below, made by
 `doc/layout_picture.py`). Until the top is drawn, the wires between the blocks are estimated
-from that floorplan (`python layout/draw.py --wires`) and stand in ip/sasxo.spice as
+from that floorplan (`$PYTHON_EXE layout/draw.py --wires`) and stand in ip/sasxo.spice as
 capacitors.
 
 ![layout](doc/layout.png)
