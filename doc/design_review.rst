@@ -211,12 +211,13 @@ the combined effect at every corner, so the budget adds no protection of its own
      - 1.7 ns at ss_cold, where the comparator runs at about 1 uA in weak inversion.
      - The duty row measures offset, edge delays and the nominal error together in 30
        mismatch runs at both ends of the amplitude range and all three corners, and its worst
-       case is 48.25 to 51.13% against 45 to 55%. The input waveform's own asymmetry partly
+       case in `make check` is 48.18 to 50.10% against 45 to 55%. The input waveform's own asymmetry partly
        cancels the delay difference, which a budget split cannot show.
    * - xout trough, Vdsat of M1 plus 50 mV at 0.8 Vpp
      - 0.126 V at ff_hot at the regulated 0.63 Vpp.
      - The budget guarded against clipping setting the amplitude. The regulator holds the
-       amplitude between 0.508 and 0.632 Vpp at the three corners, so 0.8 Vpp is never reached,
+       amplitude between 0.50 and 0.63 Vpp at the three corners (steady, schematic and
+       extracted alike), so 0.8 Vpp is never reached,
        and the amplitude row judges the regulated value itself. At the trough M1 still
        conducts, because steady's large-signal search finds Rn = Rm at the regulator's own
        operating point with the envelope drift under 0.01%.
@@ -224,7 +225,8 @@ the combined effect at every corner, so the budget adds no protection of its own
      - -3 C at ss, 1.62 V and -36 C at ff, 1.98 V.
      - The breakpoint is a means to the drift rows, which measure the departure of Rn from its
        27 C value at -40, -30, -20, -10, 0, 27, 55 and 85 C for every process and supply corner
-       and in 30 mismatch runs. Their worst case is 8.1% against 15%.
+       and in 30 mismatch runs. In `make check`, with the four blocks extracted, their worst
+       cases are 7.66% (ss_cold, 1.62 V) and 11.35% (tt, one mismatch run) against 15%.
    * - Start-up branches under 1% of their loops
      - The Vgs start-up's sense branch draws 0.21 uA, 12% of the loop current, statically.
      - The rule is meant for current that a start-up branch injects into its loop, which
