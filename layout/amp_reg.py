@@ -1,5 +1,5 @@
 from draw import (BAR, DIFF, LI, LICON, M1, M2, M3, M4, MCON, NPC, NSDM, NWELL, POLY, PSDM, SD_LEN, Cell, Mim,
-                  Mos, Resistor, cut_array, diff_contacts, snap, tap_strip, via_point, wire)
+                  Mos, Resistor, cut_array, diff_contacts, gate_bar, snap, tap_strip, via_point, wire)
 
 # Floorplan. The two MIMs stand in a column at the left over the resistor
 # field. The transistors are to the right: nmos rows at the bottom (steering
@@ -141,12 +141,7 @@ class Fingers:
                 else:
                     cell.box(POLY, gates[k], b0, gates[k] + l, self.y1 + 0.13)
             left, right = gates[fingers[0]], gates[fingers[-1]] + l
-            cell.box(POLY, left, b0, right, b1)
-            cut_array(cell, LICON, 0.17, 0.17, left + 0.05, b0 + 0.08, right - 0.05, b1 - 0.08)
-            cell.box(NPC, left - 0.05, b0 - 0.02, right + 0.05, b1 + 0.02)
-            cell.box(LI, left, b0, right, b1)
-            cut_array(cell, MCON, 0.17, 0.19, left + 0.03, b0 + 0.08, right - 0.03, b1 - 0.08)
-            cell.box(M1, left, b0 + 0.02, right, b1 - 0.02)
+            gate_bar(cell, left, b0, right, b1)
             self.bars[side] = (left, b0, right, b1)
         cell.box(NSDM if kind == "n" else PSDM, x - 0.125, y - 0.125, self.x1 + 0.125, self.y1 + 0.125)
 

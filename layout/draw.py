@@ -124,6 +124,16 @@ def diff_contacts(cell, x0, y0, x1, y1):
     cell.box(M1, x0 - 0.03, y0, x1 + 0.03, y1)
 
 
+def gate_bar(cell, left, b0, right, b1):
+    """A contacted poly bar joining gate fingers, with npc and met1 over it."""
+    cell.box(POLY, left, b0, right, b1)
+    cut_array(cell, LICON, 0.17, 0.17, left + 0.05, b0 + 0.08, right - 0.05, b1 - 0.08)
+    cell.box(NPC, left - 0.05, b0 - 0.02, right + 0.05, b1 + 0.02)
+    cell.box(LI, left, b0, right, b1)
+    cut_array(cell, MCON, 0.17, 0.19, left + 0.03, b0 + 0.08, right - 0.03, b1 - 0.08)
+    cell.box(M1, left, b0 + 0.02, right, b1 - 0.02)
+
+
 class Mos:
     """A multi-finger MOS with its origin at the lower left of its diffusion.
     Fingers run vertically; sd[k] is the centre of source-drain column k,
@@ -158,12 +168,7 @@ class Mos:
             if right - left < 0.27:
                 mid = (left + right) / 2
                 left, right = mid - 0.135, mid + 0.135
-            cell.box(POLY, left, b0, right, b1)
-            cut_array(cell, LICON, 0.17, 0.17, left + 0.05, b0 + 0.08, right - 0.05, b1 - 0.08)
-            cell.box(NPC, left - 0.05, b0 - 0.02, right + 0.05, b1 + 0.02)
-            cell.box(LI, left, b0, right, b1)
-            cut_array(cell, MCON, 0.17, 0.19, left + 0.03, b0 + 0.08, right - 0.03, b1 - 0.08)
-            cell.box(M1, left, b0 + 0.02, right, b1 - 0.02)
+            gate_bar(cell, left, b0, right, b1)
             self.bars[side] = (left, b0, right, b1)
         if implant:
             sdm = NSDM if kind == "n" else PSDM
