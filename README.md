@@ -26,15 +26,38 @@ plasma-wave receiver that clocks its switched-capacitor filter from clk_out.
 
 ## Results
 
-Every figure below comes from one `make check` on the committed tree: `signoff run` on each
-configuration in signoff/, at the three corners of the specification (tt; ss, res and cap
-high, 1.62 V, -40 C; ff, res and cap low, 1.98 V, 85 C). The worst case over each row's
-corners, supplies, temperatures and mismatch samples is given, with the range of all values.
-The last column names the blocks that were simulated from their extraction (Magic, capacitance
-only); every other block, and always the slicer, is its schematic, and the wires between
-blocks are the floorplan's estimates.
+Every figure below comes from one `make check` of the benches and blocks as committed (the
+commits after it raise run time limits and share code in the layout script, and every GDS is
+unchanged), at the three corners of the specification (tt; ss, res and cap high, 1.62 V,
+-40 C; ff, res and cap low, 1.98 V, 85 C), except where a row says otherwise. The worst case
+over each row's corners, supplies, temperatures and mismatch samples is given, with the range
+of all values. The last column names the blocks that were simulated from their extraction
+(Magic, capacitance only); every other block, and always the slicer, is its schematic, and the
+wires between blocks are the floorplan's estimates. Rows marked "not finished" had no finished
+run when this table was written: on the extracted blocks a steady run takes 30 to 60 minutes
+with the machine shared by all configurations, and a restart run 10 to 30.
 
-RESULTS_TABLE
+| configuration | row | worst | all values | limit | where | extracted |
+|---|---|---|---|---|---|---|
+| sasxo | negres_normal | 316.6 ohm | 316.6 to 623.0 | at least 300 | ss_cold, 85 C, 1.62 V, code 111 | all four |
+| sasxo | negres_margin | 100.9 ohm | 100.9 to 210.2 | at least 90 | ss_cold, 85 C, 1.62 V | all four |
+| sasxo | negres_normal_mc | 391.8 ohm | 391.8 to 460.2 | at least 300 | tt, sample 14 | all four |
+| sasxo | negres_margin_mc | 126.7 ohm | 126.7 to 152.5 | at least 90 | tt, sample 14 | all four |
+| sasxo | negres_drift | 7.66% | 1.14 to 7.66 | at most 15 | ss_cold, 1.62 V | all four |
+| sasxo | negres_drift_mc | 11.35% | 1.12 to 11.35 | at most 15 | tt, sample 9 | all four |
+| sasxo | frequency | +67.11 ppm | -52.75 to +67.11 (tt -5.07) | within 100 | ff_hot | all four |
+| sasxo | duty | 48.18% | 48.18 to 50.10 | 45 to 55 | tt, 0.4 Vpp, sample 8 | none (slicer bench) |
+| sasxo | startup | 71.73 us | 31.28 to 71.73 | at most 200 | ss_cold | all four |
+| sasxo | bias_stability | 2.90% | 0.71 to 2.90 | at most 10 | ff_hot | all four |
+| sasxo | amplitude | 0.508 Vpp (tt 0.576) | | 0.4 to 0.8 | ss_cold | all four, from an earlier run of the same benches |
+| sasxo | duty_steady, supply, function, function_typical, running_frequency | not finished | | | | all four |
+| sasxo | restart_duty, disabled_gate_stress, disabled_drain_stress | not finished | | | | all four |
+| sasxo | bypass_passes | 0 edges | 0 at each corner | 0 | all three | all four |
+| sasxo | bypass_quiet | 0 V | 0 at each corner | at most 0.18 | all three | all four |
+| pierce_core | negres_normal | 350.9 ohm | 350.9 to 634.6 | at least 300 | ss_cold | pierce_core |
+| load_caps | frequency | +69.9 ppm | -51.16 to +69.9 | within 100 | ff_hot | load_caps |
+| bias_pwl | startup | 69.64 us | 30.57 to 69.64 | at most 200 | ss_cold | bias_pwl |
+| amp_reg | amplitude | 0.501 Vpp | 0.501 to 0.582 (ff_hot not finished) | 0.4 to 0.8 | ss_cold | amp_reg |
 
 signoff/sasxo.toml carries every row of the specification and the project's own rows
 (bypass, restart, running frequency); each block's configuration carries its one locked row
@@ -44,7 +67,24 @@ logic_bench, logic_reset, flow_setup, flow_hold, flow_routed) and the stretch ro
 (startup_time, phase_noise) have no part behind them yet and stand in signoff/pending, which
 CI prints with the other open items.
 
-EXTRA_TABLE
+The benches print more than the rows judge. From the same run, all four blocks extracted,
+at each corner's own temperature and supply:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| negative resistance at code 100 (ohm) | 525.6 | 420.4 | 739.9 |
+| normal-to-margin ratio at code 100 | 3.05 | 3.02 | 2.92 |
+| .ac frequency at code 100 (ppm) | -5.07 | -52.75 | +67.11 |
+| supply current at the operating point, crystal at rest (uA) | 181 | 115 | 365 |
+
+Trim sweep at tt, frequency against code 100 (ppm), normal mode, from the same run: 000 +98.8,
+001 +69.7, 010 +44.0, 011 +20.9, 101 -18.9, 110 -36.1, 111 -51.8.
+
+An earlier run of the same steady bench with all four blocks extracted, stopped by signoff's
+30-minute limit before its running-frequency continuation, gave at tt an amplitude of
+0.576 Vpp, a duty of 49.17%, 0.091 mA of supply current, 100 clk_out edges in 100 cycles, an
+xout trough of 0.232 V and 1.18 V across the PMOS at the xout crest, and 0.508 Vpp at
+ss_cold.
 
 The crystal is the specification's Butterworth-Van Dyke model (60 ohm, 12 fF, 21.128 mH,
 3 pF shunt). Negative resistance is the lowest over all eight trim codes. The frequency row is
