@@ -57,7 +57,7 @@ with the machine shared by all configurations, and a restart run 10 to 30.
 | pierce_core | negres_normal | 350.9 ohm | 350.9 to 634.6 | at least 300 | ss_cold | pierce_core |
 | load_caps | frequency | +69.9 ppm | -51.16 to +69.9 | within 100 | ff_hot | load_caps |
 | bias_pwl | startup | 69.64 us | 30.57 to 69.64 | at most 200 | ss_cold | bias_pwl |
-| amp_reg | amplitude | 0.501 Vpp | 0.501 to 0.582 (ff_hot not finished) | 0.4 to 0.8 | ss_cold | amp_reg |
+| amp_reg | amplitude | 0.501 Vpp | 0.501 to 0.612 | 0.4 to 0.8 | ss_cold | amp_reg |
 
 signoff/sasxo.toml carries every row of the specification and the project's own rows
 (bypass, restart, running frequency); each block's configuration carries its one locked row
