@@ -35,7 +35,7 @@ of all values. The last column names the blocks that were simulated from their e
 (Magic, capacitance only); every other block, and always the slicer, is its schematic, and the
 wires between blocks are the floorplan's estimates. Rows marked "not finished" had no finished
 run when this table was written: on the extracted blocks a steady run takes 30 to 60 minutes
-with the machine shared by all configurations, and a restart run 10 to 30.
+with the machine shared by all configurations.
 
 | configuration | row | worst | all values | limit | where | extracted |
 |---|---|---|---|---|---|---|
@@ -51,7 +51,9 @@ with the machine shared by all configurations, and a restart run 10 to 30.
 | sasxo | bias_stability | 2.90% | 0.71 to 2.90 | at most 10 | ff_hot | all four |
 | sasxo | amplitude | 0.508 Vpp (tt 0.576) | | 0.4 to 0.8 | ss_cold | all four, from an earlier run of the same benches |
 | sasxo | duty_steady, supply, function, function_typical, running_frequency | not finished | | | | all four |
-| sasxo | restart_duty, disabled_gate_stress, disabled_drain_stress | not finished | | | | all four |
+| sasxo | restart_duty | 0.066 us | 0.002 to 0.066 | at most 0.5 | tt | all four |
+| sasxo | disabled_gate_stress | 1.34 V | 1.23 to 1.34 | at most 1.98 | ff_hot (comparator pfet) | all four |
+| sasxo | disabled_drain_stress | 1.61 V | 1.48 to 1.61 | at most 1.98 | ss_cold (comparator nfet) | all four |
 | sasxo | bypass_passes | 0 edges | 0 at each corner | 0 | all three | all four |
 | sasxo | bypass_quiet | 0 V | 0 at each corner | at most 0.18 | all three | all four |
 | pierce_core | negres_normal | 350.9 ohm | 350.9 to 634.6 | at least 300 | ss_cold | pierce_core |
