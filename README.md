@@ -33,9 +33,10 @@ unchanged), at the three corners of the specification (tt; ss, res and cap high,
 over each row's corners, supplies, temperatures and mismatch samples is given, with the range
 of all values. The last column names the blocks that were simulated from their extraction
 (Magic, capacitance only); every other block, and always the slicer, is its schematic, and the
-wires between blocks are the floorplan's estimates. Rows marked "not finished" had no finished
-run when this table was written: on the extracted blocks a steady run takes 30 to 60 minutes
-with the machine shared by all configurations.
+wires between blocks are the floorplan's estimates. The row marked "not finished" had no
+finished run when this table was written: on the extracted blocks a steady run takes 30 to 60
+minutes with the machine shared by all configurations, and its fine-step continuation comes
+last.
 
 | configuration | row | worst | all values | limit | where | extracted |
 |---|---|---|---|---|---|---|
@@ -49,8 +50,12 @@ with the machine shared by all configurations.
 | sasxo | duty | 48.18% | 48.18 to 50.10 | 45 to 55 | tt, 0.4 Vpp, sample 8 | none (slicer bench) |
 | sasxo | startup | 71.73 us | 31.28 to 71.73 | at most 200 | ss_cold | all four |
 | sasxo | bias_stability | 2.90% | 0.71 to 2.90 | at most 10 | ff_hot | all four |
-| sasxo | amplitude | 0.508 Vpp (tt 0.576) | | 0.4 to 0.8 | ss_cold | all four, from an earlier run of the same benches |
-| sasxo | duty_steady, supply, function, function_typical, running_frequency | not finished | | | | all four |
+| sasxo | amplitude | 0.508 Vpp | 0.508 to 0.604 (tt 0.576) | 0.4 to 0.8 | ss_cold | all four |
+| sasxo | duty_steady | 49.17% | 49.17 to 49.68 | 45 to 55 | tt, ff_hot | all four |
+| sasxo | supply | 0.096 mA | 0.088 to 0.096 | at most 0.6 | ff, 1.8 V, 27 C | all four |
+| sasxo | function_typical | 100 edges | 100 | 100 | tt | all four |
+| sasxo | function | 100 edges | 100 at each corner | 100 | all three | all four |
+| sasxo | running_frequency | not finished | | within 100 | | all four |
 | sasxo | restart_duty | 0.066 us | 0.002 to 0.066 | at most 0.5 | tt | all four |
 | sasxo | disabled_gate_stress | 1.34 V | 1.23 to 1.34 | at most 1.98 | ff_hot (comparator pfet) | all four |
 | sasxo | disabled_drain_stress | 1.61 V | 1.48 to 1.61 | at most 1.98 | ss_cold (comparator nfet) | all four |
@@ -82,11 +87,8 @@ at each corner's own temperature and supply:
 Trim sweep at tt, frequency against code 100 (ppm), normal mode, from the same run: 000 +98.8,
 001 +69.7, 010 +44.0, 011 +20.9, 101 -18.9, 110 -36.1, 111 -51.8.
 
-An earlier run of the same steady bench with all four blocks extracted, stopped by signoff's
-30-minute limit before its running-frequency continuation, gave at tt an amplitude of
-0.576 Vpp, a duty of 49.17%, 0.091 mA of supply current, 100 clk_out edges in 100 cycles, an
-xout trough of 0.232 V and 1.18 V across the PMOS at the xout crest, and 0.508 Vpp at
-ss_cold.
+From steady in the same run: the xout trough is 0.232 V at tt, 1.18 V stays across the PMOS at
+the xout crest, and the crystal carries 0.42 mA peak, 5.3 uW, at tt.
 
 The crystal is the specification's Butterworth-Van Dyke model (60 ohm, 12 fF, 21.128 mH,
 3 pF shunt). Negative resistance is the lowest over all eight trim codes. The frequency row is
