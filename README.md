@@ -33,10 +33,10 @@ unchanged), at the three corners of the specification (tt; ss, res and cap high,
 over each row's corners, supplies, temperatures and mismatch samples is given, with the range
 of all values. The last column names the blocks that were simulated from their extraction
 (Magic, capacitance only); every other block, and always the slicer, is its schematic, and the
-wires between blocks are the floorplan's estimates. The row marked "not finished" had no
-finished run when this table was written: on the extracted blocks a steady run takes 30 to 60
-minutes with the machine shared by all configurations, and its fine-step continuation comes
-last.
+wires between blocks are the floorplan's estimates. When this table was written the run had
+finished every row's runs but one steady run at ff, 1.8 V and 27 C, which serves the supply
+row alone and had already given its supply figure: on the extracted blocks a steady run takes
+30 to 60 minutes with the machine shared by all configurations.
 
 | configuration | row | worst | all values | limit | where | extracted |
 |---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ last.
 | sasxo | supply | 0.096 mA | 0.088 to 0.096 | at most 0.6 | ff, 1.8 V, 27 C | all four |
 | sasxo | function_typical | 100 edges | 100 | 100 | tt | all four |
 | sasxo | function | 100 edges | 100 at each corner | 100 | all three | all four |
-| sasxo | running_frequency | not finished | | within 100 | | all four |
+| sasxo | running_frequency | -74.50 ppm | -74.50 to +3.26 (tt -38.09) | within 100 | ss_cold | all four |
 | sasxo | restart_duty | 0.066 us | 0.002 to 0.066 | at most 0.5 | tt | all four |
 | sasxo | disabled_gate_stress | 1.34 V | 1.23 to 1.34 | at most 1.98 | ff_hot (comparator pfet) | all four |
 | sasxo | disabled_drain_stress | 1.61 V | 1.48 to 1.61 | at most 1.98 | ss_cold (comparator nfet) | all four |
