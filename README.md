@@ -33,10 +33,10 @@ unchanged), at the three corners of the specification (tt; ss, res and cap high,
 over each row's corners, supplies, temperatures and mismatch samples is given, with the range
 of all values. The last column names the blocks that were simulated from their extraction
 (Magic, capacitance only); every other block, and always the slicer, is its schematic, and the
-wires between blocks are the floorplan's estimates. When this table was written the run had
-finished every row's runs but one steady run at ff, 1.8 V and 27 C, which serves the supply
-row alone and had already given its supply figure: on the extracted blocks a steady run takes
-30 to 60 minutes with the machine shared by all configurations.
+wires between blocks are the floorplan's estimates. That run took 54 minutes on 8 cores: the
+four block configurations ended SIGNOFF PASS, and sasxo SIGNOFF OPEN with 21 of its 29 items
+passed and the other 8 the rows of the model, osc_check and its flow, which signoff/pending
+holds.
 
 | configuration | row | worst | all values | limit | where | extracted |
 |---|---|---|---|---|---|---|
