@@ -4,17 +4,26 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: negres drift steady slicer powerup bypass restart mc layout picture selftest check crossings
+.PHONY: negres drift steady slicer powerup bypass restart mc layout merged picture selftest check crossings
+BLOCKS := pierce_core amp_reg bias_pwl load_caps
 
-negres drift steady slicer powerup bypass restart:
+negres drift steady slicer powerup bypass restart: merged
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # mismatch rows: slicer duty and the bias generator's share of negative resistance and drift
-mc:
+mc: merged
 	signoff sim $(CONFIG) negres drift slicer --corner $(CORNER) --samples 30
 
 layout:
 	$(PYTHON_EXE) layout/draw.py
+
+# the configurations simulate Magic's extraction with its parallel fingers merged
+merged: layout
+	signoff extract layout/extract.toml --out build/extract --to build/extracted
+	@mkdir -p build/merged
+	for block in $(BLOCKS); do \
+		$(PYTHON) layout/merge_fingers.py build/extracted/$$block.spice build/merged/$$block.spice || exit 1; \
+	done
 
 picture: layout
 	$(PYTHON_EXE) doc/layout_picture.py
@@ -24,7 +33,7 @@ selftest:
 
 # every configuration runs, side by side, so that each verdict is printed; the
 # target fails at the end if any failed
-check: selftest layout
+check: selftest merged
 	@mkdir -p build/check; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
@@ -40,5 +49,5 @@ check: selftest layout
 	done; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
-crossings: layout
+crossings: merged
 	$(PYTHON) crossings/run.py

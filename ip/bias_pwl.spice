@@ -1,16 +1,16 @@
 .subckt bias_pwl vdd vss en iref ibias_det
 
 * enable
-xinv_en_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ static gate, minimum size
-xinv_en_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.08 ps=1.08
+xinv_en_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate, minimum size
+xinv_en_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * vgs loop
 * the pmos unit (w=16 l=4, 1.7 uA here) is shared by every mirror below so the copies match
-xvgs_pdiode vgs_pg vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=1.16 ps=1.16 $ wide unit keeps vsg near 1.2 V at ss, -40 C
-xvgs_pload vgs_x vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=1.16 ps=1.16
-xvgs_pres vgs_y vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=1.16 ps=1.16
-xvgs_ref vgs_x vgs_y vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ near its zero-tc point, vgs about 0.67 V
-xvgs_drive vgs_pg vgs_x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.08 ps=1.08 $ low gm sets the loop bandwidth
+xvgs_pdiode vgs_pg vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ wide unit keeps vsg near 1.2 V at ss, -40 C
+xvgs_pload vgs_x vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xvgs_pres vgs_y vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xvgs_ref vgs_x vgs_y vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near its zero-tc point, vgs about 0.67 V
+xvgs_drive vgs_pg vgs_x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ low gm sets the loop bandwidth
 * about 400 kohm in eight bars of 49.75 um, vgs/r of 1.7 uA
 xvgs_r1 vgs_y vgs_r1 vss sky130_fd_pr__res_high_po w=0.35 l=49.75
 xvgs_r2 vgs_r1 vgs_r2 vss sky130_fd_pr__res_high_po w=0.35 l=49.75
@@ -24,22 +24,22 @@ xvgs_r8 vgs_r7 vss vss sky130_fd_pr__res_high_po w=0.35 l=49.75
 xvgs_cc vgs_x vgs_y sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
 
 * ptat loop
-xptat_pdiode ptat_pg ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=1.16 ps=1.16
-xptat_pout ptat_g ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=1.16 ps=1.16
+xptat_pdiode ptat_pg ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xptat_pout ptat_g ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * ratio pair 1:8, one row with the unit's two fingers in the middle
 * the dummies close the row's ends and part the unit from the ratio devices, whose sources differ
-xptat_dummy1 ptat_s vss vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=3.48 pd=0.58 ps=8.87
-xptat_dummy2 ptat_s vss vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=3.48 pd=0.58 ps=8.87
-xptat_ratio1 ptat_pg ptat_g ptat_s vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=0.58 ps=0.58 $ weak inversion at 1 uA, large area for matching
-xptat_ratio2 ptat_pg ptat_g ptat_s vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=0.58 ps=0.58
-xptat_ratio3 ptat_pg ptat_g ptat_s vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=0.58 ps=0.58
-xptat_ratio4 ptat_pg ptat_g ptat_s vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=0.58 ps=0.58
-xptat_unit ptat_g ptat_g vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=0.58 ps=0.58
-xptat_ratio5 ptat_pg ptat_g ptat_s vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=0.58 ps=0.58
-xptat_ratio6 ptat_pg ptat_g ptat_s vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=0.58 ps=0.58
-xptat_ratio7 ptat_pg ptat_g ptat_s vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=0.58 ps=0.58
-xptat_ratio8 ptat_pg ptat_g ptat_s vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=0.58 ps=0.58
+xptat_dummy1 ptat_s vss vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=3.48 pd=16.58 ps=24.87
+xptat_dummy2 ptat_s vss vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=3.48 pd=16.58 ps=24.87
+xptat_ratio1 ptat_pg ptat_g ptat_s vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion at 1 uA, large area for matching
+xptat_ratio2 ptat_pg ptat_g ptat_s vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xptat_ratio3 ptat_pg ptat_g ptat_s vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xptat_ratio4 ptat_pg ptat_g ptat_s vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xptat_unit ptat_g ptat_g vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xptat_ratio5 ptat_pg ptat_g ptat_s vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xptat_ratio6 ptat_pg ptat_g ptat_s vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xptat_ratio7 ptat_pg ptat_g ptat_s vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xptat_ratio8 ptat_pg ptat_g ptat_s vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * about 70 kohm in three bars of 50 um, n vt ln 8 / r of 1 uA at 27 C
 xptat_r1 ptat_s ptat_r1 vss sky130_fd_pr__res_high_po w=0.69 l=50
 xptat_r2 ptat_r1 ptat_r2 vss sky130_fd_pr__res_high_po w=0.69 l=50
@@ -47,61 +47,61 @@ xptat_r3 ptat_r2 vss vss sky130_fd_pr__res_high_po w=0.69 l=50
 
 * ptat copy to an nmos sink
 * two rows, each the other turned, so the diode's fingers share the sinks' centroid
-xcopy_pout copy_g ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=1.16 ps=1.16
-xcopy_dummy1 pwl_g vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16 $ row ends, off
-xcopy_nsink1 pwl_g copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=0.58 ps=0.58 $ strong inversion and large area, these units set the breakpoint
-xcopy_nsink2 pwl_g copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=0.58 ps=0.58
-xcopy_ndiode copy_g copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=0.58 ps=0.58
-xcopy_nsink3 pwl_g copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=0.58 ps=0.58
-xcopy_dummy2 copy_g vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16 $ row ends, off
+xcopy_pout copy_g ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xcopy_dummy1 pwl_g vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ row ends, off
+xcopy_nsink1 pwl_g copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong inversion and large area, these units set the breakpoint
+xcopy_nsink2 pwl_g copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcopy_ndiode copy_g copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcopy_nsink3 pwl_g copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcopy_dummy2 copy_g vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ row ends, off
 
 * subtraction
 * pwl_g takes 3 iptat out and ic = ivgs + iptat in, so the diode only conducts above the breakpoint
-xconst_pvgs pwl_g vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=1.16 ps=1.16
-xconst_pptat pwl_g ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=1.16 ps=1.16
-xpwl_pdiode pwl_g pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=1.16 ps=1.16
-xpwl_hold pwl_g release vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.08 ps=1.08 $ switch only
-xpunit_dummy1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=3.48 as=3.48 pd=9.74 ps=9.74 $ ends of the unit rows
-xpunit_dummy2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=19.6 l=4 nf=4 ad=4.263 as=4.263 pd=11.54 ps=11.54 $ ends of the output rows
+xconst_pvgs pwl_g vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xconst_pptat pwl_g ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xpwl_pdiode pwl_g pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xpwl_hold pwl_g release vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch only
+xpunit_dummy1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ ends of the unit rows
+xpunit_dummy2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=19.6 l=4 nf=4 ad=4.263 as=4.263 pd=31.14 ps=31.14 $ ends of the output rows
 
 * release
 * pwl_g is held at vdd until ivgs/4 exceeds iptat/8, because a ptat loop that wins the start-up race would
 * otherwise see ic still rising and push iref far above its final value
-xrel_p release vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=2 ad=2.32 as=1.16 pd=9.16 ps=0.58 $ half a unit
-xrel_n release copy_g vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=2.08 ps=2.08 $ quarter of a copy unit
-xrel_off release enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.08 ps=1.08
+xrel_p release vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ half a unit
+xrel_n release copy_g vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter of a copy unit
+xrel_off release enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * outputs
-xout_vgs iref vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=53.8 l=4 nf=12 ad=7.804 as=10.41 pd=3.48 ps=22.58 $ 3.36 units, flat part of iref
-xout_ptat iref ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=53.8 l=4 nf=12 ad=7.804 as=10.41 pd=3.48 ps=22.58
-xout_pwl iref pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=58.8 l=4 nf=12 ad=11.37 as=8.526 pd=24.24 ps=3.48 $ 3.68 units, sets the slope above the breakpoint
-xdet_vgs ibias_det vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.54 l=4 nf=3 ad=2.23 as=2.23 pd=5.005 ps=5.005 $ 0.72 units, 2 uA flat
-xdet_ptat ibias_det ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.54 l=4 nf=3 ad=2.23 as=2.23 pd=5.005 ps=5.005
+xout_vgs iref vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=53.8 l=4 nf=12 ad=7.804 as=10.41 pd=57.28 ps=76.38 $ 3.36 units, flat part of iref
+xout_ptat iref ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=53.8 l=4 nf=12 ad=7.804 as=10.41 pd=57.28 ps=76.38
+xout_pwl iref pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=58.8 l=4 nf=12 ad=11.37 as=8.526 pd=83.04 ps=62.28 $ 3.68 units, sets the slope above the breakpoint
+xdet_vgs ibias_det vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.54 l=4 nf=3 ad=2.23 as=2.23 pd=16.545 ps=16.545 $ 0.72 units, 2 uA flat
+xdet_ptat ibias_det ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.54 l=4 nf=3 ad=2.23 as=2.23 pd=16.545 ps=16.545
 
 * vgs start-up
-xvgs_su_pull1 vgs_su_mid1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.0725 as=0.145 pd=0.29 ps=1.08 $ three in series, 0.2 uA bleed
-xvgs_su_pull2 vgs_su_mid2 enb vgs_su_mid1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.0725 as=0.0725 pd=0.29 ps=0.29
-xvgs_su_pull3 vgs_su enb vgs_su_mid2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.0725 pd=1.08 ps=0.29
-xvgs_su_sense vgs_su vgs_y vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ outruns the bleed well before vgs_y settles
-xvgs_su_kick vgs_pg vgs_su vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.0725 pd=1.08 ps=0.29 $ long, so the kick stays near the loop current
-xvgs_su_off vgs_su enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.0725 pd=1.08 ps=0.29
+xvgs_su_pull1 vgs_su_mid1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.0725 as=0.145 pd=0.79 ps=1.58 $ three in series, 0.2 uA bleed
+xvgs_su_pull2 vgs_su_mid2 enb vgs_su_mid1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xvgs_su_pull3 vgs_su enb vgs_su_mid2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.0725 pd=1.58 ps=0.79
+xvgs_su_sense vgs_su vgs_y vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ outruns the bleed well before vgs_y settles
+xvgs_su_kick vgs_pg vgs_su vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.0725 pd=1.58 ps=0.79 $ long, so the kick stays near the loop current
+xvgs_su_off vgs_su enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.0725 pd=1.58 ps=0.79
 
 * ptat start-up
 * pulled up by a copy of the vgs loop, so the ptat loop starts only after it
-xptat_su_pull ptat_su vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.08 ps=1.08 $ 0.1 uA
-xptat_su_sense ptat_su ptat_g vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xptat_su_kick ptat_pg ptat_su ptat_su_lim vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.0725 pd=1.08 ps=0.29 $ switch only
+xptat_su_pull ptat_su vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.1 uA
+xptat_su_sense ptat_su ptat_g vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptat_su_kick ptat_pg ptat_su ptat_su_lim vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.0725 pd=1.58 ps=0.79 $ switch only
 * kick limited to about 0.3 uA, below the ptat current at ss, -40 C, to avoid an overshoot of iref
-xptat_su_limit1 ptat_su_lim vgs_x ptat_su_lim2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.0725 as=0.0725 pd=0.29 ps=0.29 $ 1/5 of the drive device
-xptat_su_limit2 ptat_su_lim2 vgs_x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.0725 as=0.145 pd=0.29 ps=1.08
-xptat_su_off ptat_su enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.08 ps=1.08
+xptat_su_limit1 ptat_su_lim vgs_x ptat_su_lim2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.0725 as=0.0725 pd=0.79 ps=0.79 $ 1/5 of the drive device
+xptat_su_limit2 ptat_su_lim2 vgs_x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.0725 as=0.145 pd=0.79 ps=1.58
+xptat_su_off ptat_su enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * disable clamps
-xvgs_off_p vgs_pg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.0725 pd=1.08 ps=0.29 $ switches only
-xvgs_off_x vgs_x enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.0725 pd=1.08 ps=0.29
-xvgs_off_y vgs_y enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.0725 pd=1.08 ps=0.29
-xptat_off_p ptat_pg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.0725 pd=1.08 ps=0.29
-xptat_off_n ptat_g enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.0725 pd=1.08 ps=0.29
-xcopy_off copy_g enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.0725 pd=1.08 ps=0.29
+xvgs_off_p vgs_pg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.0725 pd=1.58 ps=0.79 $ switches only
+xvgs_off_x vgs_x enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.0725 pd=1.58 ps=0.79
+xvgs_off_y vgs_y enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.0725 pd=1.58 ps=0.79
+xptat_off_p ptat_pg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.0725 pd=1.58 ps=0.79
+xptat_off_n ptat_g enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.0725 pd=1.58 ps=0.79
+xcopy_off copy_g enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.0725 pd=1.58 ps=0.79
 
 .ends bias_pwl
