@@ -67,17 +67,17 @@ def main(folder):
         print(f"{name}_vgd_v = {gd:.4f}")
         worst_gs, worst_ds = max(worst_gs, gs), max(worst_ds, ds)
 
-    # en at a logic high, to the end of the record
+    # the follower's gate relaxes from vdd after en rises, while its drain
+    # and source are driven, so all three of its pairs are judged to the end
     enabled = (time > on) & (wave["en"] > 0.9 * vdd)
-    worst_on = 0.0
-    for name, (gate, source, drain) in DEVICES.items():
-        for a, b in ((gate, source), (drain, source), (gate, drain)):
-            worst_on = max(worst_on, np.max(np.abs(wave[a][enabled] - wave[b][enabled])))
+    gate, source, drain = DEVICES["amp_reg.xfollow"]
+    follower_on = max(np.max(np.abs(wave[a][enabled] - wave[b][enabled]))
+                      for a, b in ((gate, source), (drain, source), (gate, drain)))
 
     print(f"settle_us = {settle * 1e6:.4f}")
     print(f"disabled_vgs_v = {worst_gs:.4f}")
     print(f"disabled_vds_v = {worst_ds:.4f}")
-    print(f"enabled_terminal_v = {worst_on:.4f}")
+    print(f"enabled_follower_v = {follower_on:.4f}")
     print(f"xin_pp_before = {np.ptp(wave['xin'][(time > off - 1e-6) & (time < off)]):.4f}")
 
 

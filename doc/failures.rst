@@ -156,3 +156,20 @@ Powerup with the blocks extracted
    carries no DC, so it is left out of powerup. The ammeters between the blocks then rang
    by 1.5% from step to step at ss_cold under trapezoidal integration, which no longer
    matters for a deck without the crystal, so powerup integrates with gear.
+
+Follower stressed as it comes out of disable
+   While disabled, the detector's gate bias resistor returned to enb, so the gate sat at vdd
+   with the ripple of xin on it. When en rose, the follower's drain switch closed at once,
+   while the gate still needed about 1 us to relax through 0.5 Mohm, and the follower saw
+   2.16 V from gate to drain at ff_hot (restart bench, schematic). Closing the drain switch
+   later, from a ramp charged by one pull unit, moved the stress to gate and source: hold
+   stayed at vdd while the gate fell, and gate to source reached 2.16 V. The resistor and the
+   drain switch now both return to gate_ret, which a pfet parks at vdd while disabled and a
+   1 uA sink from the detector bias lowers after en, so gate and drain fall together and the
+   follower's worst pair after en is 0.97 V at ff_hot on the schematic.
+
+Junction perimeters of the bias generator
+   ip/bias_pwl.spice gave pd and ps without the gate edges, where the kit's models count them
+   and subtract the gate width, so the schematic's drains had almost no sidewall capacitance.
+   Every perimeter now includes its gate edges. The rows were judged on the extraction, which
+   was not affected.

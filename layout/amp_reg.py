@@ -1,5 +1,5 @@
 from draw import (BAR, DIFF, LI, LICON, M1, M2, M3, M4, MCON, NPC, NSDM, NWELL, POLY, PSDM, SD_LEN, Cell, Mim,
-                  Mos, Resistor, cut_array, diff_contacts, gate_bar, snap, tap_strip, via_point, wire)
+                  Mos, Resistor, cut_array, diff_contacts, gate_bar, snap, strip_via, tap_strip, via_point, wire)
 
 # Floorplan. The two MIMs stand in a column at the left over the resistor
 # field. The transistors are to the right: nmos rows at the bottom (steering
@@ -27,7 +27,7 @@ REP_TRACK = 3.6
 TRACK_W = 0.3
 
 # met2 runs above the field carrying its upper ends to the right
-RUN_Y = {"hold": 74.0, "replica": 74.6, "enb": 75.2}
+RUN_Y = {"hold": 74.0, "replica": 74.6, "gate_ret": 75.2}
 
 # capacitors, capm corner and side
 COUPLE = (2.5, 1.0, 27.4)
@@ -35,7 +35,7 @@ HOLD = (0.5, 30.0, 44.0)
 
 # met3 spines left of the nmos rows and right of them, and the port straps
 LEFT_SPINE = {"level": 46.2, "shift": 47.0, "ref_drain": 47.8, "iref": 48.6}
-RIGHT_SPINE = {"pull": 73.4, "enb": 74.2, "vss": 77.6, "tail": 78.4, "vdd": 79.2}
+RIGHT_SPINE = {"pull": 73.4, "enb": 74.2, "gate_ret": 75.0, "vss": 77.6, "tail": 78.4, "vdd": 79.2}
 STRAP = {"iref": 80.2, "ibias_det": 81.0, "icore": 81.8, "en": 82.6}
 SPINE_W = 0.3
 STRAP_W = 0.4
@@ -60,6 +60,7 @@ SINK_GATE_X = 57.3
 SINK_VSS_X = 66.3
 UNIT_PITCH = 2.0
 DET_X = 67.2
+RET_DOWN = (72.5, 27.4)
 LOGIC_X = 75.6
 LOGIC_Y = {"inv": 15.0, "off_ref": 17.0, "off_det": 22.2}
 
@@ -75,6 +76,7 @@ DRAIN_LINE = {"hold": 59.6, "replica": 60.4}
 DIODE = (62.0, 38.6)
 OFF_PULL = (67.2, 39.5)
 INV_P = (69.5, 39.0)
+RET_UP = (75.6, 39.5)
 PRESET = (62.0, 48.0)
 
 # follower wells, mirrored about x = 60
@@ -88,6 +90,7 @@ FOLLOW_DRAIN_X = {"hold": 58.4, "replica": 61.6}
 FOLLOW_PTAP = (55.0, 67.0, 65.0, 67.4)
 SWITCH_Y = 68.0
 SWITCH_X = {"hold": 57.0, "replica": 62.0}
+RET_RUN_Y = 70.6
 
 # met4 from the plates: gate along the bottom, hold across the middle
 GATE_RUN = (27.1, 67.5)
@@ -166,7 +169,7 @@ def draw_field(cell):
     for k in range(count - 1):
         link(cell, bias[k], bias[k + 1], 1 if k % 2 == 0 else 0)
     ends["gate"] = bias[0].ends[0]
-    ends["enb"] = bias[-1].ends[1]
+    ends["gate_ret"] = bias[-1].ends[1]
 
     chains = {"D": [], "R": []}
     for k, side in enumerate(DROP_PATTERN):
@@ -208,7 +211,7 @@ def jumper(cell, bar_a, bar_b, end, side):
 
 def draw_field_exits(cell, ends):
     # upper ends: met1 stubs up to the met2 runs over the field
-    for net in ("hold", "replica", "enb"):
+    for net in ("hold", "replica", "gate_ret"):
         x, y = ends[net]
         vline(cell, M1, x, y, RUN_Y[net], 0.25)
         stack(cell, x, RUN_Y[net], M1, M2)
@@ -377,6 +380,19 @@ def draw_sinks(cell):
     hline(cell, M2, copy.sd[1], RIGHT_SPINE["pull"], y)
     stack(cell, RIGHT_SPINE["pull"], y, M2, M3)
 
+    # gate return sink, source to the tap below and drain to its spine
+    sink = Mos(cell, "n", *RET_DOWN, 2.0, 4.0)
+    cell.box(M1, sink.sd[0] - 0.115, TAP_Y["reference"], sink.sd[0] + 0.115, sink.y1)
+    y = snap((sink.y0 + sink.y1) / 2)
+    stack(cell, sink.sd[1], y, M1, M2)
+    hline(cell, M2, RIGHT_SPINE["gate_ret"], sink.sd[1], y)
+    stack(cell, RIGHT_SPINE["gate_ret"], y, M2, M3)
+    x = sink.bar()[0] + 0.4
+    y = bar_centre(sink)[1]
+    stack(cell, x, y, M1, M2)
+    hline(cell, M2, x, STRAP["ibias_det"], y)
+    stack(cell, STRAP["ibias_det"], y, M2, M3)
+
 
 def logic_nfet(cell, y, w=0.5):
     """A minimum nfet at the logic column: source stub to the vss line on
@@ -467,6 +483,15 @@ def draw_pull(cell):
     hline(cell, M2, gate_x, STRAP["en"], gate_y)
     stack(cell, STRAP["en"], gate_y, M2, M3)
 
+    # gate return pull-up under the same en run, source on the right to the tap
+    up = Mos(cell, "p", *RET_UP, 0.5, 0.15)
+    cell.box(M1, up.sd[1] - 0.115, NTAP_Y[0], up.sd[1] + 0.115, up.y1)
+    stack(cell, *bar_centre(up), M1, M2)
+    drain = (snap(up.sd[0] - 0.085), snap(up.y0 + 0.25))
+    stack(cell, *drain, M1, M2)
+    hline(cell, M2, RIGHT_SPINE["gate_ret"], drain[0], drain[1])
+    stack(cell, RIGHT_SPINE["gate_ret"], drain[1], M2, M3)
+
     # preset, drain on the left to the hold line, gate below
     preset = Mos(cell, "p", *PRESET, 0.42, 4.0, gate="bottom")
     cell.box(M1, DRAIN_LINE["hold"] - 0.2, preset.y0, preset.sd[0] + 0.115, preset.y1)
@@ -505,7 +530,16 @@ def draw_followers(cell):
         stack(cell, *switch_drain, M1, M2)
         wire(cell, M2, [(mos.sd[1], FOLLOW_DRAIN_Y), (drain_x, FOLLOW_DRAIN_Y), (drain_x, switch_drain[1]),
                         switch_drain], 0.3)
-        cell.box(M1, switch.sd[0] - 0.115, FOLLOW_PTAP[1], switch.sd[0] + 0.115, SWITCH_Y + 0.5)
+
+        # detector switch source on gate_ret over the top, replica switch source on the tap
+        source_x = switch.sd[0]
+        if net == "hold":
+            strip_via(cell, source_x, SWITCH_Y + 0.5)
+            vline(cell, M2, source_x, SWITCH_Y + 0.5, RET_RUN_Y, 0.26)
+            stack(cell, source_x, RET_RUN_Y, M2, M3)
+            hline(cell, M3, source_x, RIGHT_SPINE["gate_ret"], RET_RUN_Y)
+        else:
+            cell.box(M1, source_x - 0.115, FOLLOW_PTAP[1], source_x + 0.115, SWITCH_Y + 0.5)
 
         switches.append(switch)
 
@@ -542,18 +576,19 @@ def draw_spines(cell, ends):
     for net, x in LEFT_SPINE.items():
         vline(cell, M3, x, bottoms[net], tops[net], SPINE_W)
 
-    spans = {"pull": (SINK_Y + 5.7, DIODE[1] + 2.4), "enb": (LOGIC_Y["inv"] + 0.25, RUN_Y["enb"] - 3.6),
+    spans = {"pull": (SINK_Y + 5.7, DIODE[1] + 2.4), "enb": (LOGIC_Y["inv"] + 0.25, INV_P[1] + 0.5),
+             "gate_ret": (RET_DOWN[1] + 1.0, RUN_Y["gate_ret"] - 3.6),
              "vss": (TAP_Y["bottom"], VSS_STRAP[1]), "tail": (PAIR_TRACK["tail"], REF_TRACK["tail"]),
              "vdd": (PAIR_TRACK["vdd"], NTAP_Y[0] + TAP_H / 2)}
     for net, (y0, y1) in spans.items():
         vline(cell, M3, RIGHT_SPINE[net], y0, y1, SPINE_W)
-    y = RUN_Y["enb"] - 3.6
-    stack(cell, RIGHT_SPINE["enb"], y, M2, M3)
-    vline(cell, M2, RIGHT_SPINE["enb"], y, RUN_Y["enb"])
+    y = RUN_Y["gate_ret"] - 3.6
+    stack(cell, RIGHT_SPINE["gate_ret"], y, M2, M3)
+    vline(cell, M2, RIGHT_SPINE["gate_ret"], y, RUN_Y["gate_ret"])
 
-    for net in ("hold", "replica", "enb"):
+    for net in ("hold", "replica", "gate_ret"):
         x0 = ends[net][0]
-        x1 = RIGHT_SPINE["enb"] if net == "enb" else DRAIN_LINE[net]
+        x1 = RIGHT_SPINE["gate_ret"] if net == "gate_ret" else DRAIN_LINE[net]
         hline(cell, M2, x0, x1, RUN_Y[net])
 
     for net, x in STRAP.items():

@@ -221,10 +221,11 @@ def test_powerup_garbled(tmp_path):
     assert status != 0 and not values
 
 
-def restart_case(folder, bad_cycles=5, bad_duty=0.62, stress=(0.8, 1.2), vdd=1.8):
+def restart_case(folder, bad_cycles=5, bad_duty=0.62, stress=(0.8, 1.2), vdd=1.8, gate_after=0.0):
     """en low from 2 us to 3 us; after en rises the clock runs bad_cycles
     cycles at bad_duty, then 50%. stress is the gate-source swing of the
-    follower and of the comparator while disabled."""
+    follower and of the comparator while disabled; gate_after lifts the
+    follower gate for 1 us after en rises, over a grounded drain."""
     step = 0.2e-9
     time = np.arange(0, 10e-6, step)
     off, on = 2e-6, 3e-6
@@ -235,9 +236,10 @@ def restart_case(folder, bad_cycles=5, bad_duty=0.62, stress=(0.8, 1.2), vdd=1.8
     clk = np.where(((phase % 1) < duty) & (time > on), vdd, 0.0)
     clk[time <= off] = np.where(((time[time <= off] / period) % 1) < 0.5, vdd, 0.0)
     ring = np.sin(2 * math.pi * time / period)
+    lift = np.where((time > on) & (time < on + 1e-6), gate_after, 0.0)
     signals = {
         "en": en, "clk": clk, "vdd": np.full_like(time, vdd),
-        "gate": 0.5 * stress[0] * ring, "hold": np.full_like(time, 0.5 * stress[0]), "follow_drain": np.zeros_like(time),
+        "gate": 0.5 * stress[0] * ring + lift, "hold": np.full_like(time, 0.5 * stress[0]), "follow_drain": np.zeros_like(time),
         "cin": 0.6 + 0.5 * stress[1] * ring, "cout": np.full_like(time, vdd), "comp_foot": np.full_like(time, 0.6),
         "xin": 0.5 + 0.3 * ring,
     }
@@ -274,6 +276,17 @@ def test_restart_worst_stress_either_device(tmp_path, stress):
     comparator = 1.8 - 0.6 + 0.5 * stress[1]
     assert values["amp_reg.xfollow_vgs_v"] == pytest.approx(follower, abs=0.01)
     assert values["disabled_vgs_v"] == pytest.approx(max(follower, comparator), abs=0.01)
+
+
+@pytest.mark.parametrize("lift", [0.0, 1.6])
+def test_restart_follower_after_enable(tmp_path, lift):
+    restart_case(tmp_path, gate_after=lift)
+    status, values, error = run("post_restart.py", tmp_path)
+    assert status == 0, error
+    # gate to source spans the whole swing; gate to drain, grounded, is the
+    # lift plus the swing's crest
+    assert values["enabled_follower_v"] == pytest.approx(max(0.8, lift + 0.4), abs=0.01)
+    assert values["amp_reg.xfollow_vgd_v"] == pytest.approx(0.4, abs=0.01)
 
 
 def test_restart_never_good_fails(tmp_path):
