@@ -57,7 +57,7 @@ def ramp_tree(case, settings):
         return ROOT
     tree = os.path.join(ROOT, OUT, f"{case}.tree")
     shutil.rmtree(tree, ignore_errors=True)
-    for folder in ("ip", "benches", "signoff", "crossings", os.path.join("build", "layout")):
+    for folder in ("ip", "benches", "signoff", "crossings", os.path.join("build", "layout"), os.path.join("build", "merged")):
         shutil.copytree(os.path.join(ROOT, folder), os.path.join(tree, folder))
     deck = os.path.join(tree, "benches", "powerup.sp")
     with open(deck) as handle:

@@ -186,14 +186,16 @@ signoff/pending until it is.
        to source at ff_hot, because hold is parked at vdd and the AC-coupled gate swings below
        vss.
      - serious
-     - The follower gate's bias resistor returns to enb instead of vss, so while disabled
-       the gate rises to vdd beside hold and the follower sees only the swing of xin. The
-       preset of hold is a long device (l = 4 um), so hold does not reach vdd before the gate.
-       Clamp switches on the gate were tried and rejected, because their own oxide saw vdd plus
-       the coupled ripple (2.06 to 2.28 V at ff_hot). For about 1 us after en rises the
-       follower's gate-drain voltage still reaches about 2.2 V at ff_hot (open in
-       signoff/pending as detector_restart_stress).
-     - disabled_gate_stress and disabled_drain_stress (project rows, restart bench)
+     - The follower gate's bias resistor returns to gate_ret instead of vss. A pfet parks
+       gate_ret at vdd while disabled, so the gate rises to vdd beside hold and the follower
+       sees only the swing of xin. The preset of hold is a long device (l = 4 um), so hold
+       does not reach vdd before the gate. Clamp switches on the gate were tried and rejected,
+       because their own oxide saw vdd plus the coupled ripple (2.06 to 2.28 V at ff_hot).
+       After en rises a 1 uA sink lowers gate_ret over a few microseconds, and the follower's
+       drain switch returns to gate_ret too, so the gate no longer stands 2.2 V above a
+       grounded drain while it relaxes.
+     - disabled_gate_stress, disabled_drain_stress and enable_follower_stress (project rows,
+       restart bench)
 
 
 Plan budgets

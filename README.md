@@ -111,6 +111,16 @@ which is never committed. The slicer stays a schematic.
 | bias_pwl | 142.2 x 79.9 | PMOS units in two rows, the second turned 180 degrees, diodes in the middle; ratio pair a 1-D common centroid with dummies; copy mirror cross-coupled over two rows |
 | load_caps | 195.2 x 239.8 | 1 pF MIM units, trim units interleaved point-symmetrically in each pin's region, a ring of dummy units |
 
+The configurations simulate each drawn block from Magic's extraction with its parallel
+fingers merged. `make merged` extracts the four blocks through layout/extract.toml (`signoff
+extract`) and `layout/merge_fingers.py` writes build/merged/BLOCK.spice, where fingers that
+share all four nets, w and l become one instance with m and mult set to the finger count and
+the junctions at the fingers' mean. Every parasitic capacitor is kept, and signoff matches the
+merged netlist against the schematic before it simulates it. On the blocks of commit efb42aa,
+steady at tt read 0.576 Vpp and -38.09 ppm from the merged netlists (`signoff sim`) as from
+the per-finger ones (that commit's CI run), and 2 us of its crystal run took 9.9 s of one core
+against 33.0 s, with every saved node within 10 uV.
+
 The blocks sit in the floorplan of `layout/draw.py` (picture below, made by
 `doc/layout_picture.py`). Until the top is drawn, the wires between the blocks are estimated
 from that floorplan (`$PYTHON_EXE layout/draw.py --wires`) and stand in ip/sasxo.spice as
@@ -142,12 +152,14 @@ Negative resistance and frequency at the typical corner:
 
     make negres
 
-The layouts, written to build/layout, and the picture of them in doc/layout.png:
+The layouts, written to build/layout, their merged extraction in build/merged, and the
+picture of them in doc/layout.png:
 
     make layout
+    make merged
     make picture
 
-All self-tests, the layouts, then `signoff run` on every configuration in signoff/, side by
+All self-tests, the layouts and their merged extraction, then `signoff run` on every configuration in signoff/, side by
 side, with each verdict printed:
 
     make check
@@ -162,7 +174,7 @@ doc/crossings.rst.
 | path | contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top level sasxo with its estimated wires |
-| layout/ | draw.py (layers, device primitives, floorplan) and one module a drawn block |
+| layout/ | draw.py (layers, device primitives, floorplan), one module a drawn block, and the finger merger with its extraction configuration |
 | benches/ | ngspice decks, the steady search and the measurement scripts |
 | signoff/ | the configurations (sasxo and one a drawn block), the locked limits and the pending list |
 | crossings/ | the crossings runner and its configuration |
