@@ -38,6 +38,8 @@ save v(en) v(clk_buf) v(xin) v(vdd)
 save v(xdut.xreg.gate) v(xdut.xreg.hold) v(xdut.xreg.follow_drain)
 save v(xdut.xslicer.cin) v(xdut.xslicer.cout) v(xdut.xslicer.comp_foot)
 tran 1n 62u 0 5n
+* steps far under 1 ns, where a switch snaps, need more digits than the default
+set numdgt=16
 wrdata restart.dat v(en) v(clk_buf) v(vdd) v(xdut.xreg.gate) v(xdut.xreg.hold) v(xdut.xreg.follow_drain) v(xdut.xslicer.cin) v(xdut.xslicer.cout) v(xdut.xslicer.comp_foot) v(xin)
 .endc
 .end
