@@ -161,12 +161,21 @@ Follower stressed as it comes out of disable
    While disabled, the detector's gate bias resistor returned to enb, so the gate sat at vdd
    with the ripple of xin on it. When en rose, the follower's drain switch closed at once,
    while the gate still needed about 1 us to relax through 0.5 Mohm, and the follower saw
-   2.16 V from gate to drain at ff_hot (restart bench, schematic). Closing the drain switch
-   later, from a ramp charged by one pull unit, moved the stress to gate and source: hold
-   stayed at vdd while the gate fell, and gate to source reached 2.16 V. The resistor and the
-   drain switch now both return to gate_ret, which a pfet parks at vdd while disabled and a
-   1 uA sink from the detector bias lowers after en, so gate and drain fall together and the
-   follower's worst pair after en is 0.97 V at ff_hot on the schematic.
+   2.16 V from gate to drain at ff_hot (restart bench, schematic). Three changes followed.
+
+   - The drain switch closed later, from a ramp charged by one pull unit. Hold then stayed at
+     vdd while the gate fell, and gate to source reached 2.16 V.
+   - The resistor and the drain switch returned to gate_ret, which a pfet parks at vdd while
+     disabled and a 1 uA sink lowers after en. The follower's worst pair fell to 1.07 V at
+     ff_hot on the extracted blocks, but hold could now discharge only through that sink. In
+     the crossings run the core current overshot by 10.8 to 11.9% after en was toggled
+     (powerup at ss, 85 C, 1.62 V; ff, 85 C, 1.62 V; ff with res and cap high), against the
+     10% of bias_stability.
+   - The drain switch returns to vss again, and a skewed inverter on gate_ret closes it once
+     gate_ret is near 0.6 V, when the gate is about 1.4 V. On the schematic the follower's worst
+     pair after en is 1.88 V at ff_hot (drain to source, hold still near vdd as the switch
+     closes) and 1.74 V at ss_cold, and the toggled start overshoots by 2.75% at ff, 85 C,
+     1.62 V.
 
 Junction perimeters of the bias generator
    ip/bias_pwl.spice gave pd and ps without the gate edges, where the kit's models count them

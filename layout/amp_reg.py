@@ -92,6 +92,11 @@ SWITCH_Y = 68.0
 SWITCH_X = {"hold": 57.0, "replica": 62.0}
 RET_RUN_Y = 70.6
 
+# gate_ret inverter, drains in one column: the pfet at the top of the vdd
+# well, the nfet under the follower p-tap
+RET_INV_P = (70.0, 55.2)
+RET_INV_N = (70.85, 65.6)
+
 # met4 from the plates: gate along the bottom, hold across the middle
 GATE_RUN = (27.1, 67.5)
 HOLD_RUN_Y = 56.5
@@ -531,16 +536,9 @@ def draw_followers(cell):
         wire(cell, M2, [(mos.sd[1], FOLLOW_DRAIN_Y), (drain_x, FOLLOW_DRAIN_Y), (drain_x, switch_drain[1]),
                         switch_drain], 0.3)
 
-        # detector switch source on gate_ret over the top, replica switch source on the tap
+        # switch source down to the tap
         source_x = switch.sd[0]
-        if net == "hold":
-            strip_via(cell, source_x, SWITCH_Y + 0.5)
-            vline(cell, M2, source_x, SWITCH_Y + 0.5, RET_RUN_Y, 0.26)
-            stack(cell, source_x, RET_RUN_Y, M2, M3)
-            hline(cell, M3, source_x, RIGHT_SPINE["gate_ret"], RET_RUN_Y)
-        else:
-            cell.box(M1, source_x - 0.115, FOLLOW_PTAP[1], source_x + 0.115, SWITCH_Y + 0.5)
-
+        cell.box(M1, source_x - 0.115, FOLLOW_PTAP[1], source_x + 0.115, SWITCH_Y + 0.5)
         switches.append(switch)
 
         # detector gate from the coupling cap, replica gate on vss
@@ -555,15 +553,41 @@ def draw_followers(cell):
             x = bar_centre(mos)[0]
             cell.box(M1, x - 0.2, mos.bar()[3] - 0.02, x + 0.2, FOLLOW_PTAP[1] + 0.2)
 
-    # both switch gates on en, out to the strap
-    left, b0, _, b1 = switches[0].bar()
+    # replica switch gate on en out to the strap, detector switch gate up to the ret_b run
+    left, b0, _, b1 = switches[1].bar()
     cell.box(M1, left, b0 + 0.02, STRAP["en"] + 0.25, b1 - 0.02)
     stack(cell, STRAP["en"], snap((b0 + b1) / 2), M1, M3)
+    x, y = bar_centre(switches[0])
+    vline(cell, M1, x, y, RET_RUN_Y, 0.27)
+    stack(cell, x, RET_RUN_Y, M1, M3)
 
     tap_strip(cell, "p", *FOLLOW_PTAP)
     y = (FOLLOW_PTAP[1] + FOLLOW_PTAP[3]) / 2
     hline(cell, M1, FOLLOW_PTAP[2], RIGHT_SPINE["vss"], y, 0.4)
     stack(cell, RIGHT_SPINE["vss"], y, M1, M3)
+    return x
+
+
+def draw_ret_inverter(cell, switch_x):
+    # sources out to the n-tap above the pfet and the p-tap above the nfet
+    up = Mos(cell, "p", *RET_INV_P, 0.42, 1.0, gate="bottom")
+    cell.box(M1, up.sd[0] - 0.115, up.y1, up.sd[0] + 0.115, NTAP_Y[1] + TAP_H / 2)
+    down = Mos(cell, "n", *RET_INV_N, 1.0, 0.15, gate="bottom")
+    cell.box(M1, down.sd[0] - 0.115, down.y1, down.sd[0] + 0.115, FOLLOW_PTAP[1] + 0.2)
+
+    # gates across to the gate_ret spine
+    for mos in (up, down):
+        x, y = bar_centre(mos, "bottom")
+        hline(cell, M1, x, RIGHT_SPINE["gate_ret"], y)
+        stack(cell, RIGHT_SPINE["gate_ret"], y, M1, M3)
+
+    # ret_b up the drain column and over to the detector switch gate
+    x, y = up.sd[1], snap((up.y0 + up.y1) / 2)
+    stack(cell, x, y, M1, M2)
+    strip_via(cell, down.sd[1], snap(down.y0 + 0.5))
+    vline(cell, M2, x, y, RET_RUN_Y)
+    stack(cell, x, RET_RUN_Y, M2, M3)
+    hline(cell, M3, switch_x, x, RET_RUN_Y)
 
 
 # spines, straps and the upper runs
@@ -607,6 +631,7 @@ def draw(layout):
     draw_sinks(cell)
     draw_logic(cell)
     draw_pull(cell)
-    draw_followers(cell)
+    switch_x = draw_followers(cell)
+    draw_ret_inverter(cell, switch_x)
     draw_spines(cell, ends)
     return cell
