@@ -34,6 +34,16 @@ RAMPS = [
     ("ramp_1ms_ss", "ss_cold", ["ramp=1m"], "ss_cold, 1 ms supply ramp"),
 ]
 
+# what a reader needs beside the figures of a case
+NOTES = {
+    "ramp_1ms_tt": "startup counts from the start of the supply ramp, so a 1 ms ramp alone "
+                   "exceeds its 200 us; the bias currents follow the supply and come within 2% of "
+                   "their final values before the ramp ends.",
+    "ramp_1ms_ss": "startup counts from the start of the supply ramp, so a 1 ms ramp alone "
+                   "exceeds its 200 us; the bias currents follow the supply and come within 2% of "
+                   "their final values before the ramp ends.",
+}
+
 
 def jobs():
     found = [(case, corner, settings, bench) for case, corner, settings, _ in CASES for bench in BENCHES]
@@ -98,7 +108,8 @@ def section(job, described):
         tail = output.strip().splitlines()[-6:]
         return lines + ["The run failed:", "", "::", ""] + ["   " + text for text in tail] + [""], "no figure"
     missed = "missed" if any(" missed " in row or "not measured" in row for row in rows) else ""
-    return lines + ["::", ""] + ["   " + text for text in summary + rows] + [""], missed
+    note = [NOTES[case], ""] if case in NOTES else []
+    return lines + ["::", ""] + ["   " + text for text in summary + rows] + [""] + note, missed
 
 
 def main(only):

@@ -45,12 +45,15 @@ xsink_rep_b shift ibias_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=
 * rises to vdd beside hold and the follower sees only the swing of xin. A clamp switch
 * on the gate is avoided because its own oxide would see vdd plus the ripple of the
 * coupled current. After en, gate_ret falls at the pace of a 1 uA sink, so the gate
-* relaxes over about 3 us, and the follower's drain switch waits until gate_ret is low,
-* so the gate never stands far above a grounded drain.
+* relaxes over about 3 us, and the follower's drain, switched to gate_ret, falls with it.
+* Once gate_ret is near 0.6 V the skewed inverter turns on a latch that holds gate_ret at
+* vss, so hold then discharges at once and the ripple cannot lift the drain again.
 xret_up gate_ret en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xret_down gate_ret ibias_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 uA, so the 1.5 pF gate falls over about 3 us
-xret_inv_p ret_b gate_ret vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, so the switch closes only once gate_ret is near 0.6 V
+xret_inv_p ret_b gate_ret vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, so the latch closes only once gate_ret is near 0.6 V
 xret_inv_n ret_b gate_ret vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xret_latch gate_ret ret_b ret_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xret_latch_en ret_mid en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lets go when en falls, so xret_up never fights it
 xcouple gate xin sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ 1.5 pF, ten times the follower gate; bottom plate on the driven pin
 xgate_bias_1 gate gate_bias_1 vss sky130_fd_pr__res_high_po w=0.35 l=55.555 $ 0.5 Mohm in 9 bars, 0.75 us high-pass, 2 uS on xin
 xgate_bias_2 gate_bias_1 gate_bias_2 vss sky130_fd_pr__res_high_po w=0.35 l=55.555
@@ -64,7 +67,7 @@ xgate_bias_9 gate_bias_8 gate_ret vss sky130_fd_pr__res_high_po w=0.35 l=55.555
 
 * detector and replica followers, each in its own n-well
 xfollow follow_drain gate hold hold sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ weak inversion at 0.14 uA
-xfollow_sw follow_drain ret_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfollow_sw follow_drain en gate_ret vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrep rep_drain vss replica replica sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ matched to the follower
 xrep_sw rep_drain en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold hold vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 3.9 pF, decay of about 2 us
