@@ -161,7 +161,7 @@ Follower stressed as it comes out of disable
    While disabled, the detector's gate bias resistor returned to enb, so the gate sat at vdd
    with the ripple of xin on it. When en rose, the follower's drain switch closed at once,
    while the gate still needed about 1 us to relax through 0.5 Mohm, and the follower saw
-   2.16 V from gate to drain at ff_hot (restart bench, schematic). Three changes followed.
+   2.16 V from gate to drain at ff_hot (restart bench, schematic). Four changes followed.
 
    - The drain switch closed later, from a ramp charged by one pull unit. Hold then stayed at
      vdd while the gate fell, and gate to source reached 2.16 V.
@@ -171,11 +171,19 @@ Follower stressed as it comes out of disable
      the crossings run the core current overshot by 10.8 to 11.9% after en was toggled
      (powerup at ss, 85 C, 1.62 V; ff, 85 C, 1.62 V; ff with res and cap high), against the
      10% of bias_stability.
-   - The drain switch returns to vss again, and a skewed inverter on gate_ret closes it once
-     gate_ret is near 0.6 V, when the gate is about 1.4 V. On the schematic the follower's worst
-     pair after en is 1.88 V at ff_hot (drain to source, hold still near vdd as the switch
-     closes) and 1.74 V at ss_cold, and the toggled start overshoots by 2.75% at ff, 85 C,
-     1.62 V.
+   - The drain switch returned to vss, closed by a skewed inverter on gate_ret. The toggled
+     start then overshot by 2.75% (schematic, ff, 85 C, 1.62 V), and the follower's worst pair
+     after en was 1.88 V at ff_hot on the extracted blocks. In the crossings run at ss, -40 C,
+     1.98 V the inverter, held near its threshold, toggled with the ripple that reached
+     gate_ret, its output edges pulled the few femtofarads of the drain to -0.25 V, and drain to
+     source read 2.16 V. A 75 fF capacitor on the drain kept the drain from floating up while
+     disabled, so gate to drain read 2.15 V at ff_hot.
+   - The drain switch returns to gate_ret again, and the inverter now turns on a latch (two
+     nfets in series, the second gated by en) that holds gate_ret at vss once it is near
+     0.6 V, so hold discharges at once and the drain no longer floats as the switch closes. On
+     the schematic the follower's worst pair after en is 1.91 V at ss, -40 C, 1.98 V (drain to
+     source, below vdd), 1.67 V at ff_hot and 1.55 V at ss_cold, and the toggled start
+     overshoots by 2.26% at ff, 85 C, 1.62 V.
 
 Junction perimeters of the bias generator
    ip/bias_pwl.spice gave pd and ps without the gate edges, where the kit's models count them

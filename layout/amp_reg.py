@@ -97,6 +97,9 @@ RET_RUN_Y = 70.6
 RET_INV_P = (70.0, 55.2)
 RET_INV_N = (70.85, 65.6)
 
+# gate_ret latch below the inverter nfet, its gate bar under the ret_b column
+RET_LATCH = (71.07, 62.0)
+
 # met4 from the plates: gate along the bottom, hold across the middle
 GATE_RUN = (27.1, 67.5)
 HOLD_RUN_Y = 56.5
@@ -536,9 +539,15 @@ def draw_followers(cell):
         wire(cell, M2, [(mos.sd[1], FOLLOW_DRAIN_Y), (drain_x, FOLLOW_DRAIN_Y), (drain_x, switch_drain[1]),
                         switch_drain], 0.3)
 
-        # switch source down to the tap
+        # detector switch source on gate_ret over the top, replica switch source on the tap
         source_x = switch.sd[0]
-        cell.box(M1, source_x - 0.115, FOLLOW_PTAP[1], source_x + 0.115, SWITCH_Y + 0.5)
+        if net == "hold":
+            strip_via(cell, source_x, SWITCH_Y + 0.5)
+            vline(cell, M2, source_x, SWITCH_Y + 0.5, RET_RUN_Y, 0.26)
+            stack(cell, source_x, RET_RUN_Y, M2, M3)
+            hline(cell, M3, source_x, RIGHT_SPINE["gate_ret"], RET_RUN_Y)
+        else:
+            cell.box(M1, source_x - 0.115, FOLLOW_PTAP[1], source_x + 0.115, SWITCH_Y + 0.5)
         switches.append(switch)
 
         # detector gate from the coupling cap, replica gate on vss
@@ -553,22 +562,18 @@ def draw_followers(cell):
             x = bar_centre(mos)[0]
             cell.box(M1, x - 0.2, mos.bar()[3] - 0.02, x + 0.2, FOLLOW_PTAP[1] + 0.2)
 
-    # replica switch gate on en out to the strap, detector switch gate up to the ret_b run
-    left, b0, _, b1 = switches[1].bar()
+    # both switch gates on en, out to the strap
+    left, b0, _, b1 = switches[0].bar()
     cell.box(M1, left, b0 + 0.02, STRAP["en"] + 0.25, b1 - 0.02)
     stack(cell, STRAP["en"], snap((b0 + b1) / 2), M1, M3)
-    x, y = bar_centre(switches[0])
-    vline(cell, M1, x, y, RET_RUN_Y, 0.27)
-    stack(cell, x, RET_RUN_Y, M1, M3)
 
     tap_strip(cell, "p", *FOLLOW_PTAP)
     y = (FOLLOW_PTAP[1] + FOLLOW_PTAP[3]) / 2
     hline(cell, M1, FOLLOW_PTAP[2], RIGHT_SPINE["vss"], y, 0.4)
     stack(cell, RIGHT_SPINE["vss"], y, M1, M3)
-    return x
 
 
-def draw_ret_inverter(cell, switch_x):
+def draw_ret_latch(cell):
     # sources out to the n-tap above the pfet and the p-tap above the nfet
     up = Mos(cell, "p", *RET_INV_P, 0.42, 1.0, gate="bottom")
     cell.box(M1, up.sd[0] - 0.115, up.y1, up.sd[0] + 0.115, NTAP_Y[1] + TAP_H / 2)
@@ -581,13 +586,29 @@ def draw_ret_inverter(cell, switch_x):
         hline(cell, M1, x, RIGHT_SPINE["gate_ret"], y)
         stack(cell, RIGHT_SPINE["gate_ret"], y, M1, M3)
 
-    # ret_b up the drain column and over to the detector switch gate
+    # ret_b up the drain column, dropping onto the latch gate on the way
     x, y = up.sd[1], snap((up.y0 + up.y1) / 2)
     stack(cell, x, y, M1, M2)
-    strip_via(cell, down.sd[1], snap(down.y0 + 0.5))
-    vline(cell, M2, x, y, RET_RUN_Y)
-    stack(cell, x, RET_RUN_Y, M2, M3)
-    hline(cell, M3, switch_x, x, RET_RUN_Y)
+    drain_y = snap(down.y0 + 0.5)
+    strip_via(cell, down.sd[1], drain_y)
+    vline(cell, M2, x, y, drain_y)
+
+    # latch and its enable on one diffusion, sharing the ret_mid column
+    latch = Mos(cell, "n", *RET_LATCH, 1.0, 0.15, gate="bottom")
+    latch_en = Mos(cell, "n", latch.gates[0] + 0.15, RET_LATCH[1], 1.0, 0.15)
+    stack(cell, *bar_centre(latch, "bottom"), M1, M2)
+
+    # gate_ret drain up to the inverter gate line, vss source out to the spine
+    x = latch.sd[0]
+    cell.box(M1, x - 0.115, latch.y1, x + 0.115, bar_centre(down, "bottom")[1])
+    y = snap(RET_LATCH[1] + 0.5)
+    hline(cell, M1, latch_en.sd[1], RIGHT_SPINE["vss"], y)
+    stack(cell, RIGHT_SPINE["vss"], y, M1, M3)
+
+    # enable gate along to the en strap
+    x, y = bar_centre(latch_en)
+    hline(cell, M1, x, STRAP["en"], y)
+    stack(cell, STRAP["en"], y, M1, M3)
 
 
 # spines, straps and the upper runs
@@ -631,7 +652,7 @@ def draw(layout):
     draw_sinks(cell)
     draw_logic(cell)
     draw_pull(cell)
-    switch_x = draw_followers(cell)
-    draw_ret_inverter(cell, switch_x)
+    draw_followers(cell)
+    draw_ret_latch(cell)
     draw_spines(cell, ends)
     return cell
