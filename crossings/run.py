@@ -104,7 +104,8 @@ def section(job, described):
         status, output = handle.read().split("\n", 1)
     summary = [line for line in output.splitlines() if re.match(rf"{bench} \S+( \S+=\S+)*: ", line)]
     rows = [line.strip() for line in output.splitlines() if line.startswith("row ")]
-    if status != "exit 0" or not summary:
+    # signoff sim exits 1 on a missed row, which still has its figures
+    if status not in ("exit 0", "exit 1") or not summary:
         tail = output.strip().splitlines()[-6:]
         return lines + ["The run failed:", "", "::", ""] + ["   " + text for text in tail] + [""], "no figure"
     missed = "missed" if any(" missed " in row or "not measured" in row for row in rows) else ""
@@ -137,7 +138,13 @@ def main(only):
         elif outcome:
             empty.append(f"{job[0]}, {job[3]}")
     lines += ["signoff sim words each verdict 'on the schematic'; the blocks it names as schematics in",
-              "its closing line are the slicer and the output buffer alone.", ""]
+              "its closing line are the slicer and the output buffer alone.", "",
+              "An earlier cut of the detector follower's enable path missed enable_follower_stress at",
+              "ss, -40 C, 1.98 V and bias_stability at three crossings (design failures, 'Follower",
+              "stressed as it comes out of disable'). signoff/sasxo.toml keeps two of those cases as",
+              "rows of its own, enable_follower_stress_ss_high and bias_stability_ff_low. Runs that",
+              "began after those rows were added print them too, at the run's own crossing, and run",
+              "the row's supply as well.", ""]
     lines += ["A row was missed in: " + ("; ".join(missed) if missed else "none of the runs that finished") + ".", ""]
     if empty:
         lines += ["These runs have no figure, because they were not run or did not finish: " + "; ".join(empty) + ".", ""]
