@@ -191,10 +191,11 @@ signoff/pending until it is.
        sees only the swing of xin. The preset of hold is a long device (l = 4 um), so hold
        does not reach vdd before the gate. Clamp switches on the gate were tried and rejected,
        because their own oxide saw vdd plus the coupled ripple (2.06 to 2.28 V at ff_hot).
-       After en rises a 1 uA sink lowers gate_ret over a few microseconds, and the follower's
-       drain switch returns to gate_ret, so the gate no longer stands 2.2 V above a grounded
-       drain while it relaxes. A skewed inverter on gate_ret turns on a latch that holds it at
-       vss once it is near 0.6 V, so hold then discharges at once.
+       After en rises a 0.7 uA sink, which needs no bias, lowers gate_ret over a few
+       microseconds, and the follower's drain switch returns to gate_ret, so the gate no
+       longer stands 2.2 V above a grounded drain while it relaxes. A skewed inverter on
+       gate_ret turns on a latch that holds it at vss once it is near 0.6 V, so hold then
+       discharges at once, before the bias current reaches the core.
      - disabled_gate_stress, disabled_drain_stress and enable_follower_stress (project rows,
        restart bench)
 

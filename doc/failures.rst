@@ -161,7 +161,7 @@ Follower stressed as it comes out of disable
    While disabled, the detector's gate bias resistor returned to enb, so the gate sat at vdd
    with the ripple of xin on it. When en rose, the follower's drain switch closed at once,
    while the gate still needed about 1 us to relax through 0.5 Mohm, and the follower saw
-   2.16 V from gate to drain at ff_hot (restart bench, schematic). Four changes followed.
+   2.16 V from gate to drain at ff_hot (restart bench, schematic). Five changes followed.
 
    - The drain switch closed later, from a ramp charged by one pull unit. Hold then stayed at
      vdd while the gate fell, and gate to source reached 2.16 V.
@@ -178,12 +178,17 @@ Follower stressed as it comes out of disable
      gate_ret, its output edges pulled the few femtofarads of the drain to -0.25 V, and drain to
      source read 2.16 V. A 75 fF capacitor on the drain kept the drain from floating up while
      disabled, so gate to drain read 2.15 V at ff_hot.
-   - The drain switch returns to gate_ret again, and the inverter now turns on a latch (two
-     nfets in series, the second gated by en) that holds gate_ret at vss once it is near
-     0.6 V, so hold discharges at once and the drain no longer floats as the switch closes. On
-     the schematic the follower's worst pair after en is 1.91 V at ss, -40 C, 1.98 V (drain to
-     source, below vdd), 1.67 V at ff_hot and 1.55 V at ss_cold, and the toggled start
-     overshoots by 2.26% at ff, 85 C, 1.62 V.
+   - The drain switch returned to gate_ret, and the inverter turned on a latch (two nfets in
+     series, the second gated by en) that holds gate_ret at vss once it is near 0.6 V. The
+     crossings run met every row, but CI found the toggled start overshooting by 10.44% at
+     ff_hot, because the 1 uA sink was a copy of the detector bias: gate_ret began to fall only
+     as the bias current arrived, so hold was still at vdd, and the steering tail copied its
+     input with the error of a high drain, while the core current came up.
+   - The sink is now six nfets of w = 0.5, l = 20 um in series with their gates on en, about
+     0.7 uA with no bias needed. On the schematic the toggled start overshoots by 4.33% at
+     ff_hot, and the follower's worst pair after en is 1.95 V at ss, -40 C, 1.98 V (drain to
+     source as the latch closes, below vdd), 1.47 V at ff_hot and 1.57 V at ss_cold. Four such
+     nfets (about 1 uA) gave 1.58% and 1.97 V.
 
 Junction perimeters of the bias generator
    ip/bias_pwl.spice gave pd and ps without the gate edges, where the kit's models count them
