@@ -1,5 +1,5 @@
-from draw import (BAR, DIFF, LI, LICON, M1, M2, M3, M4, MCON, NPC, NSDM, NWELL, POLY, PSDM, SD_LEN, Cell, Mim,
-                  Mos, Resistor, cut_array, diff_contacts, gate_bar, snap, strip_via, tap_strip, via_point, wire)
+from draw import (BAR, DIFF, GATE_GAP, LI, LICON, M1, M2, M3, M4, MCON, NPC, NSDM, NWELL, POLY, PSDM, SD_LEN, Cell,
+                  Mim, Mos, Resistor, cut_array, diff_contacts, gate_bar, snap, strip_via, tap_strip, via_point, wire)
 
 # Floorplan. The two MIMs stand in a column at the left over the resistor
 # field. The transistors are to the right: nmos rows at the bottom (steering
@@ -60,7 +60,6 @@ SINK_GATE_X = 57.3
 SINK_VSS_X = 66.3
 UNIT_PITCH = 2.0
 DET_X = 67.2
-RET_DOWN = (72.5, 27.4)
 LOGIC_X = 75.6
 LOGIC_Y = {"inv": 15.0, "off_ref": 17.0, "off_det": 22.2}
 
@@ -99,6 +98,12 @@ RET_INV_N = (70.85, 65.6)
 
 # gate_ret latch below the inverter nfet, its gate bar under the ret_b column
 RET_LATCH = (71.07, 62.0)
+
+# gate_ret sink above the upper runs, two rows of three long gates with the
+# tap over them
+RET_DOWN_Y = 75.6
+RET_DOWN_L = 20.0
+RET_DOWN_TAP_Y = 77.8
 
 # met4 from the plates: gate along the bottom, hold across the middle
 GATE_RUN = (27.1, 67.5)
@@ -388,19 +393,6 @@ def draw_sinks(cell):
     hline(cell, M2, copy.sd[1], RIGHT_SPINE["pull"], y)
     stack(cell, RIGHT_SPINE["pull"], y, M2, M3)
 
-    # gate return sink, source to the tap below and drain to its spine
-    sink = Mos(cell, "n", *RET_DOWN, 2.0, 4.0)
-    cell.box(M1, sink.sd[0] - 0.115, TAP_Y["reference"], sink.sd[0] + 0.115, sink.y1)
-    y = snap((sink.y0 + sink.y1) / 2)
-    stack(cell, sink.sd[1], y, M1, M2)
-    hline(cell, M2, RIGHT_SPINE["gate_ret"], sink.sd[1], y)
-    stack(cell, RIGHT_SPINE["gate_ret"], y, M2, M3)
-    x = sink.bar()[0] + 0.4
-    y = bar_centre(sink)[1]
-    stack(cell, x, y, M1, M2)
-    hline(cell, M2, x, STRAP["ibias_det"], y)
-    stack(cell, STRAP["ibias_det"], y, M2, M3)
-
 
 def logic_nfet(cell, y, w=0.5):
     """A minimum nfet at the logic column: source stub to the vss line on
@@ -429,6 +421,35 @@ def draw_logic(cell):
         stack(cell, STRAP[net], drain[1], M2, M3)
         hline(cell, M2, RIGHT_SPINE["enb"], gate[0], gate[1])
         stack(cell, RIGHT_SPINE["enb"], gate[1], M2, M3)
+
+
+def draw_ret_down(cell):
+    # the rows share one gate bar, so the fold between them is taken on met2
+    x = snap(RIGHT_SPINE["gate_ret"] - SD_LEN / 2 - 3 * (RET_DOWN_L + SD_LEN))
+    lower = Mos(cell, "n", x, RET_DOWN_Y, 1.5, RET_DOWN_L, nf=3)
+    upper = Mos(cell, "n", x, snap(lower.y1 + 2 * GATE_GAP + BAR), 1.5, RET_DOWN_L, nf=3, gate="bottom")
+    cell.box(NSDM, x - 0.125, lower.y1, upper.x1 + 0.125, upper.y0)
+    lower_y = snap((lower.y0 + lower.y1) / 2)
+    upper_y = snap((upper.y0 + upper.y1) / 2)
+    strip_via(cell, lower.sd[0], lower_y)
+    strip_via(cell, upper.sd[0], upper_y)
+    vline(cell, M2, lower.sd[0], lower_y, upper_y, 0.26)
+
+    # gate_ret drain onto the top of its met2 spine
+    strip_via(cell, lower.sd[-1], lower_y)
+    vline(cell, M2, RIGHT_SPINE["gate_ret"], RUN_Y["gate_ret"], lower_y)
+
+    # vss source up to the tap, and the tap to the vss spine
+    tap_strip(cell, "p", x, RET_DOWN_TAP_Y, TAP_X1, RET_DOWN_TAP_Y + TAP_H)
+    x_source = upper.sd[-1]
+    cell.box(M1, x_source - 0.115, upper.y1, x_source + 0.115, RET_DOWN_TAP_Y + TAP_H / 2)
+    stack(cell, RIGHT_SPINE["vss"], RET_DOWN_TAP_Y + TAP_H / 2, M1, M3)
+
+    # gates out along the bar to the en strap, raised above the block top
+    _, y = bar_centre(lower)
+    hline(cell, M1, lower.bar()[2] - 0.2, STRAP["en"], y)
+    stack(cell, STRAP["en"], y, M1, M3)
+    vline(cell, M3, STRAP["en"], TOP_EDGE - 0.5, y, STRAP_W)
 
 
 # vdd well
@@ -622,8 +643,8 @@ def draw_spines(cell, ends):
         vline(cell, M3, x, bottoms[net], tops[net], SPINE_W)
 
     spans = {"pull": (SINK_Y + 5.7, DIODE[1] + 2.4), "enb": (LOGIC_Y["inv"] + 0.25, INV_P[1] + 0.5),
-             "gate_ret": (RET_DOWN[1] + 1.0, RUN_Y["gate_ret"] - 3.6),
-             "vss": (TAP_Y["bottom"], VSS_STRAP[1]), "tail": (PAIR_TRACK["tail"], REF_TRACK["tail"]),
+             "gate_ret": (RET_UP[1], RUN_Y["gate_ret"] - 3.6),
+             "vss": (TAP_Y["bottom"], RET_DOWN_TAP_Y + TAP_H / 2), "tail": (PAIR_TRACK["tail"], REF_TRACK["tail"]),
              "vdd": (PAIR_TRACK["vdd"], NTAP_Y[0] + TAP_H / 2)}
     for net, (y0, y1) in spans.items():
         vline(cell, M3, RIGHT_SPINE[net], y0, y1, SPINE_W)
@@ -654,5 +675,6 @@ def draw(layout):
     draw_pull(cell)
     draw_followers(cell)
     draw_ret_latch(cell)
+    draw_ret_down(cell)
     draw_spines(cell, ends)
     return cell

@@ -107,7 +107,7 @@ which is never committed. The slicer stays a schematic.
 | block | size (um) | matching |
 |---|---|---|
 | pierce_core | 85.5 x 75.9 | M1 units interdigitated 1 2 3 3 2 1 with dummies; PMOS mirror in two rows mirrored about the diode, with dummies; Rf as 25 bars of 64 um |
-| amp_reg | 82.7 x 75.4 | follower and replica side by side in mirror-image wells; pull and sink units interleaved; steering pair ABBA with dummies; level-shift resistors interleaved in one bar field |
+| amp_reg | 82.7 x 78.3 | follower and replica side by side in mirror-image wells; pull and sink units interleaved; steering pair ABBA with dummies; level-shift resistors interleaved in one bar field |
 | bias_pwl | 142.2 x 79.9 | PMOS units in two rows, the second turned 180 degrees, diodes in the middle; ratio pair a 1-D common centroid with dummies; copy mirror cross-coupled over two rows |
 | load_caps | 195.2 x 239.8 | 1 pF MIM units, trim units interleaved point-symmetrically in each pin's region, a ring of dummy units |
 
