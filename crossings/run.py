@@ -142,9 +142,9 @@ def main(only):
               "An earlier cut of the detector follower's enable path missed enable_follower_stress at",
               "ss, -40 C, 1.98 V and bias_stability at three crossings (design failures, 'Follower",
               "stressed as it comes out of disable'). signoff/sasxo.toml keeps two of those cases as",
-              "rows of its own, enable_follower_stress_ss_high and bias_stability_ff_low. Runs that",
-              "began after those rows were added print them too, at the run's own crossing, and run",
-              "the row's supply as well.", ""]
+              "rows of its own, enable_follower_stress_ss_high and bias_stability_ff_low. The runs of",
+              "restart and powerup print those rows too, at the run's own crossing, and run the row's",
+              "supply as well.", ""]
     lines += ["A row was missed in: " + ("; ".join(missed) if missed else "none of the runs that finished") + ".", ""]
     if empty:
         lines += ["These runs have no figure, because they were not run or did not finish: " + "; ".join(empty) + ".", ""]
