@@ -166,7 +166,7 @@ signoff/pending until it is.
      - steady continues its settled crystal run for 55 cycles at T/1000 and prints
        freq_running_ppm from the last 50 rising zero crossings of the motional current,
        which no drift of the pins' level can move. With the four blocks extracted it reads
-       -38.1 ppm at tt, -74.5 ppm at ss_cold and +3.3 ppm at ff_hot (`make check`). The load
+       -38.1 ppm at tt, -74.5 ppm at ss_cold and +3.2 ppm at ff_hot (`make check` at 6dcb2da). The load
        is not re-centred: raising the
        frequency would spend the margin of the .ac row at ff_hot (+67 ppm with the blocks
        extracted) to gain margin for the running frequency at ss_cold.

@@ -26,48 +26,53 @@ plasma-wave receiver that clocks its switched-capacitor filter from clk_out.
 
 ## Results
 
-Every figure below comes from one `make check` of the benches and blocks as committed (the
-commits after it raise run time limits and share code in the layout script, and every GDS is
-unchanged), at the three corners of the specification (tt; ss, res and cap high, 1.62 V,
--40 C; ff, res and cap low, 1.98 V, 85 C), except where a row says otherwise. The worst case
-over each row's corners, supplies, temperatures and mismatch samples is given, with the range
-of all values. The last column names the blocks that were simulated from their extraction
-(Magic, capacitance only); every other block, and always the slicer, is its schematic, and the
-wires between blocks are the floorplan's estimates. That run took 54 minutes on 8 cores: the
-four block configurations ended SIGNOFF PASS, and sasxo SIGNOFF OPEN with 21 of its 29 items
-passed and the other 8 the rows of the model, osc_check and its flow, which signoff/pending
-holds.
+Every figure below comes from one `make check` of the design as committed at 6dcb2da, run by
+.ci/run on a clean clone, at the three corners of the specification (tt; ss, res and cap high,
+1.62 V, -40 C; ff, res and cap low, 1.98 V, 85 C), except where a row says otherwise. The worst
+case over each row's corners, supplies, temperatures and mismatch samples is given, with the
+range of all values. The last column names the blocks that were simulated from their extraction
+(Magic, capacitance only, parallel fingers merged); every other block, and always the slicer, is
+its schematic, and the wires between blocks are the floorplan's estimates. That run took 22
+minutes on 8 cores: the four block configurations ended SIGNOFF PASS, and sasxo SIGNOFF OPEN
+with 24 of its 32 items passed and the other 8 the rows of the model, osc_check and its flow,
+which signoff/pending holds. The mismatch rows moved from the run before the fingers were
+merged (negres_normal_mc 391.8 to 409.6 ohm, negres_drift_mc 11.35 to 7.66%): a merged device
+draws one sample at the sigma of its fingers' mean where each finger drew its own, so the
+samples are not the same.
 
 | configuration | row | worst | all values | limit | where | extracted |
 |---|---|---|---|---|---|---|
-| sasxo | negres_normal | 316.6 ohm | 316.6 to 623.0 | at least 300 | ss_cold, 85 C, 1.62 V, code 111 | all four |
-| sasxo | negres_margin | 100.9 ohm | 100.9 to 210.2 | at least 90 | ss_cold, 85 C, 1.62 V | all four |
-| sasxo | negres_normal_mc | 391.8 ohm | 391.8 to 460.2 | at least 300 | tt, sample 14 | all four |
-| sasxo | negres_margin_mc | 126.7 ohm | 126.7 to 152.5 | at least 90 | tt, sample 14 | all four |
-| sasxo | negres_drift | 7.66% | 1.14 to 7.66 | at most 15 | ss_cold, 1.62 V | all four |
-| sasxo | negres_drift_mc | 11.35% | 1.12 to 11.35 | at most 15 | tt, sample 9 | all four |
-| sasxo | frequency | +67.11 ppm | -52.75 to +67.11 (tt -5.07) | within 100 | ff_hot | all four |
+| sasxo | negres_normal | 316.8 ohm | 316.8 to 623.1 | at least 300 | ss_cold, 85 C, 1.62 V, code 111 | all four |
+| sasxo | negres_margin | 101.0 ohm | 101.0 to 210.2 | at least 90 | ss_cold, 85 C, 1.62 V | all four |
+| sasxo | negres_normal_mc | 409.6 ohm | 409.6 to 464.8 | at least 300 | tt, sample 27 | all four |
+| sasxo | negres_margin_mc | 130.9 ohm | 130.9 to 153.9 | at least 90 | tt, sample 27 | all four |
+| sasxo | negres_drift | 7.65% | 1.14 to 7.65 | at most 15 | ss_cold, 1.62 V | all four |
+| sasxo | negres_drift_mc | 7.66% | 1.14 to 7.66 | at most 15 | tt, sample 21 | all four |
+| sasxo | frequency | +67.12 ppm | -52.75 to +67.12 (tt -5.05) | within 100 | ff_hot | all four |
 | sasxo | duty | 48.18% | 48.18 to 50.10 | 45 to 55 | tt, 0.4 Vpp, sample 8 | none (slicer bench) |
-| sasxo | startup | 71.73 us | 31.28 to 71.73 | at most 200 | ss_cold | all four |
-| sasxo | bias_stability | 2.90% | 0.71 to 2.90 | at most 10 | ff_hot | all four |
-| sasxo | amplitude | 0.508 Vpp | 0.508 to 0.604 (tt 0.576) | 0.4 to 0.8 | ss_cold | all four |
-| sasxo | duty_steady | 49.17% | 49.17 to 49.68 | 45 to 55 | tt, ff_hot | all four |
-| sasxo | supply | 0.096 mA | 0.088 to 0.096 | at most 0.6 | ff, 1.8 V, 27 C | all four |
+| sasxo | startup | 71.78 us | 31.28 to 71.78 | at most 200 | ss_cold | all four |
+| sasxo | bias_stability | 6.31% | 0.71 to 6.31 | at most 10 | ff_hot (en toggled) | all four |
+| sasxo | amplitude | 0.504 Vpp | 0.504 to 0.605 (tt 0.577) | 0.4 to 0.8 | ss_cold | all four |
+| sasxo | duty_steady | 49.09% | 49.09 to 49.68 | 45 to 55 | ff_hot | all four |
+| sasxo | supply | 0.097 mA | 0.088 to 0.097 | at most 0.6 | ff, 1.8 V, 27 C | all four |
 | sasxo | function_typical | 100 edges | 100 | 100 | tt | all four |
 | sasxo | function | 100 edges | 100 at each corner | 100 | all three | all four |
-| sasxo | running_frequency | -74.50 ppm | -74.50 to +3.26 (tt -38.09) | within 100 | ss_cold | all four |
-| sasxo | restart_duty | 0.066 us | 0.002 to 0.066 | at most 0.5 | tt | all four |
-| sasxo | disabled_gate_stress | 1.34 V | 1.23 to 1.34 | at most 1.98 | ff_hot (comparator pfet) | all four |
-| sasxo | disabled_drain_stress | 1.61 V | 1.48 to 1.61 | at most 1.98 | ss_cold (comparator nfet) | all four |
+| sasxo | running_frequency | -74.46 ppm | -74.46 to +3.24 (tt -38.09) | within 100 | ss_cold | all four |
+| sasxo | restart_duty | 0.061 us | 0.002 to 0.061 | at most 0.5 | ff_hot | all four |
+| sasxo | disabled_gate_stress | 1.34 V | 1.24 to 1.34 | at most 1.98 | ff_hot (comparator pfet) | all four |
+| sasxo | disabled_drain_stress | 1.58 V | 1.51 to 1.58 | at most 1.98 | ss_cold (comparator nfet) | all four |
+| sasxo | enable_follower_stress | 1.56 V | 1.44 to 1.56 | at most 1.98 | ss_cold | all four |
+| sasxo | enable_follower_stress_ss_high | 1.93 V | 1.93 | at most 1.98 | ss_cold, 1.98 V (drain to source) | all four |
+| sasxo | bias_stability_ff_low | 4.42% | 4.42 | at most 10 | ff_hot, 1.62 V | all four |
 | sasxo | bypass_passes | 0 edges | 0 at each corner | 0 | all three | all four |
 | sasxo | bypass_quiet | 0 V | 0 at each corner | at most 0.18 | all three | all four |
-| pierce_core | negres_normal | 350.9 ohm | 350.9 to 634.6 | at least 300 | ss_cold | pierce_core |
-| load_caps | frequency | +69.9 ppm | -51.16 to +69.9 | within 100 | ff_hot | load_caps |
-| bias_pwl | startup | 69.64 us | 30.57 to 69.64 | at most 200 | ss_cold | bias_pwl |
+| pierce_core | negres_normal | 350.9 ohm | 350.9 to 634.8 | at least 300 | ss_cold | pierce_core |
+| load_caps | frequency | +69.89 ppm | -51.16 to +69.89 | within 100 | ff_hot | load_caps |
+| bias_pwl | startup | 69.63 us | 30.57 to 69.63 | at most 200 | ss_cold | bias_pwl |
 | amp_reg | amplitude | 0.501 Vpp | 0.501 to 0.612 | 0.4 to 0.8 | ss_cold | amp_reg |
 
 signoff/sasxo.toml carries every row of the specification and the project's own rows
-(bypass, restart, running frequency); each block's configuration carries its one locked row
+(bypass, restart, running frequency, and two crossings of the ranges kept as rows); each block's configuration carries its one locked row
 with that block alone extracted, and passes DRC (the kit's KLayout deck and Magic) and LVS.
 The rows of the model, osc_check and its flow (model_negres, model_overshoot, model_squegging,
 logic_bench, logic_reset, flow_setup, flow_hold, flow_routed) and the stretch rows
@@ -79,15 +84,15 @@ at each corner's own temperature and supply:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| negative resistance at code 100 (ohm) | 525.6 | 420.4 | 739.9 |
+| negative resistance at code 100 (ohm) | 525.7 | 420.4 | 740.1 |
 | normal-to-margin ratio at code 100 | 3.05 | 3.02 | 2.92 |
-| .ac frequency at code 100 (ppm) | -5.07 | -52.75 | +67.11 |
+| .ac frequency at code 100 (ppm) | -5.05 | -52.75 | +67.12 |
 | supply current at the operating point, crystal at rest (uA) | 181 | 115 | 365 |
 
-Trim sweep at tt, frequency against code 100 (ppm), normal mode, from the same run: 000 +98.8,
+Trim sweep at tt, frequency against code 100 (ppm), normal mode, from the same run: 000 +98.9,
 001 +69.7, 010 +44.0, 011 +20.9, 101 -18.9, 110 -36.1, 111 -51.8.
 
-From steady in the same run: the xout trough is 0.232 V at tt, 1.18 V stays across the PMOS at
+From steady in the same run: the xout trough is 0.231 V at tt, 1.18 V stays across the PMOS at
 the xout crest, and the crystal carries 0.42 mA peak, 5.3 uW, at tt.
 
 The crystal is the specification's Butterworth-Van Dyke model (60 ohm, 12 fF, 21.128 mH,
