@@ -44,11 +44,11 @@ xsink_rep_b shift ibias_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=
 * the bias resistor returns to gate_ret, which sits at vdd while disabled, so the gate
 * rises to vdd beside hold and the follower sees only the swing of xin. A clamp switch
 * on the gate is avoided because its own oxide would see vdd plus the ripple of the
-* coupled current. After en, gate_ret falls at the pace of a 1 uA sink that needs no
-* bias, so hold is down before the core current arrives, and the gate
-* relaxes over about 3 us, and the follower's drain, switched to gate_ret, falls with it.
-* Once gate_ret is near 0.6 V the skewed inverter turns on a latch that holds gate_ret at
-* vss, so hold then discharges at once and the ripple cannot lift the drain again.
+* coupled current. After en, gate_ret falls at the pace of a 0.7 uA sink that needs no
+* bias, so the gate relaxes over a few us, and the follower's drain, switched to gate_ret,
+* falls with it. Once gate_ret is near 0.6 V the skewed inverter turns on a latch that
+* holds gate_ret at vss, so hold discharges before the core current arrives and the
+* ripple cannot lift the drain again.
 xret_up gate_ret en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xret_down_1 gate_ret en ret_down_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ six in series, about 0.7 uA, so the 1.5 pF gate falls over about 4 us
 xret_down_2 ret_down_1 en ret_down_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
