@@ -70,6 +70,8 @@ def main(folder):
     # the follower's gate relaxes from vdd after en rises, while its drain
     # and source are driven, so all three of its pairs are judged to the end
     enabled = (time > on) & (wave["en"] > 0.9 * vdd)
+    if not np.any(enabled):
+        raise measure.MeasureError("en never rises above 90% of vdd after its rising edge")
     gate, source, drain = DEVICES["amp_reg.xfollow"]
     follower_on = max(np.max(np.abs(wave[a][enabled] - wave[b][enabled]))
                       for a, b in ((gate, source), (drain, source), (gate, drain)))

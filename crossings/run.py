@@ -35,14 +35,10 @@ RAMPS = [
 ]
 
 # what a reader needs beside the figures of a case
-NOTES = {
-    "ramp_1ms_tt": "startup counts from the start of the supply ramp, so a 1 ms ramp alone "
-                   "exceeds its 200 us; the bias currents follow the supply and come within 2% of "
-                   "their final values before the ramp ends.",
-    "ramp_1ms_ss": "startup counts from the start of the supply ramp, so a 1 ms ramp alone "
-                   "exceeds its 200 us; the bias currents follow the supply and come within 2% of "
-                   "their final values before the ramp ends.",
-}
+SLOW_RAMP = ("startup counts from the start of the supply ramp, so a 1 ms ramp alone exceeds its "
+             "200 us; the bias currents follow the supply and come within 2% of their final values "
+             "before the ramp ends.")
+NOTES = {"ramp_1ms_tt": SLOW_RAMP, "ramp_1ms_ss": SLOW_RAMP}
 
 
 def jobs():

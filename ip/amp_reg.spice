@@ -49,17 +49,17 @@ xsink_rep_b shift ibias_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=
 * falls with it. Once gate_ret is near 0.6 V the skewed inverter turns on a latch that
 * holds gate_ret at vss, so hold discharges before the core current arrives and the
 * ripple cannot lift the drain again.
-xret_up gate_ret en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xret_down_1 gate_ret en ret_down_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ six in series, about 0.7 uA, so the 1.5 pF gate falls over about 4 us
-xret_down_2 ret_down_1 en ret_down_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xret_down_3 ret_down_2 en ret_down_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xret_down_4 ret_down_3 en ret_down_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xret_down_5 ret_down_4 en ret_down_5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xret_down_6 ret_down_5 en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xret_up gate_ret en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, only parks gate_ret while disabled
+xret_down_1 gate_ret en ret_down_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.0725 pd=1.58 ps=0.79 $ six in series, about 0.7 uA, so the 1.5 pF gate falls over about 4 us
+xret_down_2 ret_down_1 en ret_down_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.0725 as=0.0725 pd=0.79 ps=0.79 $ inner diffusions shared, uncontacted
+xret_down_3 ret_down_2 en ret_down_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.0725 as=0.145 pd=0.79 ps=1.58
+xret_down_4 ret_down_3 en ret_down_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.0725 pd=1.58 ps=0.79
+xret_down_5 ret_down_4 en ret_down_5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xret_down_6 ret_down_5 en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.0725 as=0.145 pd=0.79 ps=1.58
 xret_inv_p ret_b gate_ret vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, so the latch closes only once gate_ret is near 0.6 V
-xret_inv_n ret_b gate_ret vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xret_latch gate_ret ret_b ret_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xret_latch_en ret_mid en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lets go when en falls, so xret_up never fights it
+xret_inv_n ret_b gate_ret vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong against the pfet, which lowers the threshold
+xret_latch gate_ret ret_b ret_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ minimum length, pins gate_ret well below the threshold
+xret_latch_en ret_mid en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58 $ lets go when en falls, so xret_up never fights it
 xcouple gate xin sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ 1.5 pF, ten times the follower gate; bottom plate on the driven pin
 xgate_bias_1 gate gate_bias_1 vss sky130_fd_pr__res_high_po w=0.35 l=55.555 $ 0.5 Mohm in 9 bars, 0.75 us high-pass, 2 uS on xin
 xgate_bias_2 gate_bias_1 gate_bias_2 vss sky130_fd_pr__res_high_po w=0.35 l=55.555

@@ -289,6 +289,17 @@ def test_restart_follower_after_enable(tmp_path, lift):
     assert values["amp_reg.xfollow_vgd_v"] == pytest.approx(0.4, abs=0.01)
 
 
+def test_restart_en_never_high_fails(tmp_path):
+    restart_case(tmp_path)
+    table = np.loadtxt(tmp_path / "restart.dat")
+    after = table[:, 0] > 2.5e-6
+    table[after, 1] = np.minimum(table[after, 1], 0.8 * 1.8)
+    np.savetxt(tmp_path / "restart.dat", table)
+    status, values, error = run("post_restart.py", tmp_path)
+    assert status != 0 and "enabled_follower_v" not in values
+    assert "90% of vdd" in error
+
+
 def test_restart_never_good_fails(tmp_path):
     restart_case(tmp_path, bad_cycles=1000)
     status, values, error = run("post_restart.py", tmp_path)
