@@ -4,10 +4,10 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: negres drift steady slicer powerup bypass restart mc layout merged picture selftest check crossings
+.PHONY: negres drift steady slicer powerup bypass restart model noise logic mc layout merged picture selftest check crossings flow
 BLOCKS := pierce_core amp_reg bias_pwl load_caps
 
-negres drift steady slicer powerup bypass restart: merged
+negres drift steady slicer powerup bypass restart model noise: merged
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # mismatch rows: slicer duty and the bias generator's share of negative resistance and drift
@@ -48,6 +48,14 @@ check: selftest merged
 		[ "$$(cat build/check/$$name.status)" = 0 ] || failed="$$failed $$config"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
+
+# osc_check's testbench around the model and its reset test, in Icarus
+logic:
+	signoff sim $(CONFIG) logic --corner tt --samples 0
+
+# osc_check through the kit's OpenROAD flow, into build/flow
+flow:
+	bash flow/run.sh
 
 crossings: merged
 	$(PYTHON) crossings/run.py
