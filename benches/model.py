@@ -18,16 +18,21 @@ CODES = [format(code, "03b") for code in range(8)]
 NOMINAL_CODE = "100"
 PROBE_HZ = 10e6
 
+# .ac of the whole circuit around the crystal's zero: 200 Hz steps, over
+# which the circuit's impedance moves by under 0.01% and the motional
+# reactance is a straight line
+REFERENCE_POINTS = 41
+
 # core currents of the pi-network table, as shares of the rest current
-CORE_SHARES = [0.02, 0.04, 0.07, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.15, 1.3]
+CORE_SHARES = [0.02, 0.04, 0.07, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.15, 1.3]
 
 # detector: amplitudes at xin (V peak to peak), each held while the hold
 # level at which the node draws no mean current is searched with hold forced;
 # each trial level is held for a count of cycles, because the level node
 # behind the 0.7 Mohm drop takes about 1 us to follow
-HOLD_AMPLITUDES = [0.0, 0.1, 0.2, 0.3, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.8, 0.9, 1.0]
+HOLD_AMPLITUDES = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0]
 HOLD_PER_PP = 0.45
-AMP_SETTLE_CYCLES = 40
+AMP_SETTLE_CYCLES = 30
 LEVEL_SETTLE_CYCLES = 20
 LEVEL_MEAN_CYCLES = 6
 FIRST_STEP_V = 0.015
@@ -302,7 +307,7 @@ class SmallSignal:
         """.ac of the whole circuit: zero-reactance frequency and Rn."""
         self.sim.command(f"alter vw_tm dc = {self.vdd if margin else 0}")
         self.set_code(code)
-        self.sim.command("ac lin 200 9.996e6 10.004e6")
+        self.sim.command(f"ac lin {REFERENCE_POINTS} 9.996e6 10.004e6")
         self.sim.command("let zr = real(v(w_in) - v(w_out))")
         self.sim.command("let zi = imag(v(w_in) - v(w_out))")
         self.sim.command("let hz = real(frequency)")
@@ -310,24 +315,29 @@ class SmallSignal:
         self.sim.command("alter vw_tm dc = 0")
         return result
 
-    def two_port(self, sources):
-        """Admittance matrix of the ports driven by the two sources, each
-        set in turn to 1 V of ac at the probe frequency."""
-        columns = []
-        for driven in sources:
-            for source in sources:
-                self.sim.command(f"alter {source} ac = {1 if source == driven else 0}")
+    def two_ports(self, pairs):
+        """Admittance matrices of separate circuits, each with its two ports
+        driven by a pair of sources; the first source of every pair is set to
+        1 V of ac at the probe frequency, then the second."""
+        currents = []
+        for side in (0, 1):
+            for pair in pairs:
+                for index, source in enumerate(pair):
+                    self.sim.command(f"alter {source} ac = {1 if index == side else 0}")
             self.sim.command(f"ac lin 1 {PROBE_HZ:.6g} {PROBE_HZ:.6g}")
-            column = []
-            for source in sources:
-                self.sim.command(f"let y_re = real(-i({source}))")
-                self.sim.command(f"let y_im = imag(-i({source}))")
-                column.append(complex(self.scalar("y_re"), self.scalar("y_im")))
-            columns.append(column)
-        for source in sources:
-            self.sim.command(f"alter {source} ac = 0")
-        # columns[j][i] is the current into port i with port j driven
-        return columns[0][0], columns[1][0], columns[0][1], columns[1][1]
+            column = {}
+            for pair in pairs:
+                for source in pair:
+                    self.sim.command(f"let y_re = real(-i({source}))")
+                    self.sim.command(f"let y_im = imag(-i({source}))")
+                    column[source] = complex(self.scalar("y_re"), self.scalar("y_im"))
+            currents.append(column)
+        for pair in pairs:
+            for source in pair:
+                self.sim.command(f"alter {source} ac = 0")
+        # y11, y12, y21, y22 with the currents into the ports
+        return [(currents[0][first], currents[1][first], currents[0][second], currents[1][second])
+                for first, second in pairs]
 
 
 def block_figures(setup, folder):
@@ -344,10 +354,11 @@ def block_figures(setup, folder):
 
         for code in CODES:
             run.set_code(code)
-            network = pi_network(*run.two_port(("vl_in", "vl_out")))
-            figures["load"][code] = pin_figures(network, run.omega)
+            matrices = run.two_ports([("vl_in", "vl_out"), ("vo_in", "vo_out")])
+            figures["load"][code] = pin_figures(pi_network(*matrices[0]), run.omega)
+            if code == NOMINAL_CODE:
+                figures["other"] = pin_figures(pi_network(*matrices[1]), run.omega)
         run.set_code(NOMINAL_CODE)
-        figures["other"] = pin_figures(pi_network(*run.two_port(("vo_in", "vo_out"))), run.omega)
 
         rest = point["icore_normal"]
         if rest <= 0:
@@ -356,8 +367,9 @@ def block_figures(setup, folder):
             current = share * rest
             sim.command(f"alter icore_n dc = {current:.6g}")
             sim.command(f"alter icore_m dc = {current:.6g}")
-            for mode, sources in ((0, ("vcn_in", "vcn_out")), (1, ("vcm_in", "vcm_out"))):
-                network = pi_network(*run.two_port(sources))
+            matrices = run.two_ports([("vcn_in", "vcn_out"), ("vcm_in", "vcm_out")])
+            for mode, matrix in enumerate(matrices):
+                network = pi_network(*matrix)
                 figures["core"][mode].append([current, network["gm"].real, network["gm"].imag,
                                               *pin_figures(network, run.omega)])
     return figures

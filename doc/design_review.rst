@@ -80,8 +80,9 @@ signoff/pending until it is.
        doubled-frequency oscillator.
      - serious
      - Divider in the oscillator domain, synchroniser, saturating counter in the reference
-       domain, osc_ok cleared with en.
-     - osc_check, osc_check_bench, fault_logic
+       domain, osc_ok cleared with en and restarted on a change of tm_margin or tm_bypass.
+     - logic_bench (stop and restart at the same phase, en falling in a window, twice and
+       half the frequency, a dead oscillator); the planted fault osc_ok_kept_on_mode_change
    * - DR-11
      - If the PTAT loop starts before the base current, the bias overshoots by 40 to 50%.
      - serious
@@ -106,8 +107,9 @@ signoff/pending until it is.
    * - DR-15
      - At 90 ohm a tm_margin start-up takes about 20 ms, longer than a short SETTLE.
      - minor
-     - SETTLE sized for it.
-     - osc_check_bench
+     - SETTLE of 30 ms.
+     - logic_bench (tm_margin start after en low for 10 ms; the typical model starts in
+       about 6 ms, so SETTLE is checked for its timing, not against a 90 ohm part)
    * - DR-16
      - A fixed 100-period window catches 99 edges, because the simulated frequency is off by
        about 80 ppm.
@@ -127,8 +129,10 @@ signoff/pending until it is.
    * - DR-19
      - .noise at zero amplitude uses the unregulated core current.
      - minor
-     - Noise bench forces the regulated current.
-     - noise bench (phase_noise, pending)
+     - The noise bench drives the pins with the regulated motional current and holds the
+       detector node where it sits, so .noise runs at the regulated core current.
+     - phase_noise (stretch); its estimate leaves out up-converted low-frequency noise
+       (phase_noise_upconversion in signoff/pending)
    * - DR-20
      - A plain multiplexer glitches when tm_bypass changes, and clk_out was undefined with en
        low.

@@ -195,3 +195,30 @@ Junction perimeters of the bias generator
    and subtract the gate width, so the schematic's drains had almost no sidewall capacitance.
    Every perimeter now includes its gate edges. The rows were judged on the extraction, which
    was not affected.
+
+Model and its bench
+-------------------
+
+Hold level read 10 mV low with hold forced hard
+   The model bench first searched the hold level at each amplitude with hold tied to a
+   source through 1 mohm. That removes the 10 MHz ripple which each pulse of the follower
+   leaves on the 3.9 pF hold capacitor, and the ripple lifts the free level by about 10 mV at
+   tt (0.716 against 0.726 V at 0.5 Vpp). A step of that stiff source also made trapezoidal
+   integration ring, so the charge of a step could not be read. Hold is now forced through a
+   resistor that gives it a 40 ns time constant, 10 kohm at tt, and the levels agree with a
+   free-running staircase to within 0.5 mV.
+
+Detector time constant hidden by a short window
+   The first charge measurement of the hold node integrated two cycles after a 10 mV step.
+   With the hold capacitor 100 times larger the forcing time constant is 3.9 us, so it read
+   126 pF for 390 pF and the planted fault passed model_overshoot (13% against 87%). The
+   window now spans ten forcing time constants, grows until the current has fallen to 5% of
+   its peak, and a second pass forces through a resistor scaled to the first pass's
+   capacitance.
+
+Squegging not reproduced
+   With a hold capacitor 100 times larger the model overshoots by 87% at tt and rings down
+   within 2 ms instead of squegging, because the detector is modelled as one time constant
+   (hold capacitance over the node's conductance) in both directions. The fast attack and slow
+   decay of the real peak detector are not modelled. The self-test that asks for squegging is
+   kept as a listed miss.

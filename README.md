@@ -148,7 +148,9 @@ capacitors.
 
 ## Use
 
-The tool `signoff` must be on the PATH, with ngspice and the SKY130 PDK under $PDK_ROOT.
+The tool `signoff` must be on the PATH, with ngspice and the SKY130 PDK under $PDK_ROOT,
+Icarus Verilog (iverilog, vvp), and Yosys and OpenROAD with OpenROAD-flow-scripts under
+$FLOW_HOME.
 Python 3 with NumPy and pytest runs the measurements and their self-tests, and a Python with
 the klayout module ($PYTHON_EXE) draws the layout. Only a run whose last line reads SIGNOFF PASS
 is signed off.
@@ -170,9 +172,21 @@ side, with each verdict printed:
     make check
 
 Other targets run one bench at one corner (`make steady CORNER=ss_cold`, likewise drift,
-slicer, powerup, bypass and restart), `make mc` runs the mismatch rows, and `make crossings`
-runs the shortest bench of each block at the crossings of the ranges and writes
-doc/crossings.rst.
+slicer, powerup, bypass, restart, model and noise), `make mc` runs the mismatch rows, and
+`make crossings` runs the shortest bench of each block at the crossings of the ranges and
+writes doc/crossings.rst.
+
+osc_check's testbench around the model and its reset test, in Icarus, and osc_check through
+the kit's OpenROAD flow (sky130hd, slow and fast corners, into build/flow):
+
+    make logic
+    make flow
+
+The model runs on its own in Icarus with any parameter file that the model bench writes
+(model/tt.params is the one of the typical corner); model/startup_tb.sv is a start-up
+testbench for it, and doc/datasheet.rst describes its use. The datasheet's curves are drawn
+from the run folders of a `make check` by `python3 doc/plots.py RUN_NAME`, which needs
+matplotlib.
 
 ## Layout of the repository
 
@@ -180,8 +194,11 @@ doc/crossings.rst.
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top level sasxo with its estimated wires |
 | layout/ | draw.py (layers, device primitives, floorplan), one module a drawn block, and the finger merger with its extraction configuration |
-| benches/ | ngspice decks, the steady search and the measurement scripts |
+| benches/ | ngspice decks, the steady search, the model, noise and logic command benches, and the measurement scripts |
 | signoff/ | the configurations (sasxo and one a drawn block), the locked limits and the pending list |
 | crossings/ | the crossings runner and its configuration |
+| model/ | the timed real-number model, its start-up testbench and the typical corner's parameter file |
+| rtl/ | osc_check, the clock checker |
+| flow/ | the OpenROAD flow script of osc_check, its configuration, constraints and report reader |
 | tests/ | self-tests of the measurements; tests/cases holds their inputs, tests/faults the planted faults |
-| doc/ | design review, design failures, crossings, and the layout picture with its script |
+| doc/ | datasheet, design review, design failures, crossings, and the pictures with their scripts |
