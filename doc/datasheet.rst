@@ -121,13 +121,254 @@ Operating conditions
 Specification and achieved figures
 ----------------------------------
 
-RESULTS
+Every figure in this section comes from one ``make check`` of commit 271e55d, run by .ci/run
+in a clean clone, which took 26 minutes on 8 cores; every configuration ended SIGNOFF PASS and
+every planted fault was caught. The worst value over each row's corners, supplies,
+temperatures and mismatch samples is given, with where it occurs. "Extracted" means the
+transistors with the four drawn blocks (pierce_core, amp_reg, bias_pwl, load_caps) from
+their Magic extraction, capacitance only, and the slicer and the wires between blocks as
+schematic estimates. "Model" means the timed real-number model with parameters from the
+extracted blocks at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 26 22
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - From
+   * - negres_normal
+     - >= 300 ohm
+     - 316.8 ohm
+     - ss_cold, 85 C, 1.62 V, code 111
+     - extracted, .ac
+   * - negres_margin
+     - >= 90 ohm
+     - 101.0 ohm
+     - ss_cold, 85 C, 1.62 V
+     - extracted, .ac
+   * - negres_normal_mc
+     - >= 300 ohm
+     - 409.6 ohm
+     - tt, sample 27 of 30
+     - extracted, .ac
+   * - negres_margin_mc
+     - >= 90 ohm
+     - 130.9 ohm
+     - tt, sample 27 of 30
+     - extracted, .ac
+   * - negres_drift
+     - <= 15 %
+     - 7.65 %
+     - ss_cold, 1.62 V
+     - extracted, .ac
+   * - negres_drift_mc
+     - <= 15 %
+     - 7.66 %
+     - tt, sample 21 of 30
+     - extracted, .ac
+   * - frequency
+     - within 100 ppm
+     - +67.12 ppm
+     - ff_hot (tt -5.05, ss_cold -52.75)
+     - extracted, .ac
+   * - amplitude
+     - 0.4 to 0.8 Vpp
+     - 0.504 Vpp
+     - ss_cold (tt 0.577, ff_hot 0.605)
+     - extracted, transient
+   * - duty
+     - 45 to 55 %
+     - 48.18 %
+     - tt, 0.4 Vpp, sample 8 of 30
+     - slicer schematic, transient
+   * - duty_steady
+     - 45 to 55 %
+     - 49.09 %
+     - ff_hot
+     - extracted, transient
+   * - supply
+     - <= 0.6 mA
+     - 0.097 mA
+     - ff, 1.8 V, 27 C
+     - extracted, transient
+   * - function_typical, function
+     - 100 edges
+     - 100 edges
+     - every corner
+     - extracted, transient
+   * - startup
+     - <= 200 us
+     - 71.78 us
+     - ss_cold
+     - extracted, transient
+   * - bias_stability
+     - <= 10 %
+     - 6.31 %
+     - ff_hot, en toggled
+     - extracted, transient
+   * - model_negres
+     - <= 10 %
+     - 0.04 %
+     - tt and ff_hot, worst of 8 codes in both modes
+     - model against extracted .ac
+   * - model_overshoot
+     - <= 20 %
+     - 0.00 %
+     - every corner
+     - model
+   * - model_squegging
+     - <= 2 %
+     - 0.001 %
+     - tt
+     - model
+   * - startup_time (stretch)
+     - <= 3 ms
+     - 2.168 ms
+     - ss_cold (tt 1.701, ff_hot 1.199)
+     - model
+   * - phase_noise (stretch)
+     - <= -120 dBc/Hz
+     - -130.66 dBc/Hz
+     - tt, an estimate
+     - extracted, .noise
+   * - logic_bench
+     - 0 failures
+     - 0
+     - no corner
+     - Icarus, around the model at tt
+   * - logic_reset
+     - 0 outputs
+     - 0
+     - no corner
+     - Icarus
+   * - flow_setup
+     - >= 0 ns
+     - 94.86 ns
+     - slow corner, clk_osc
+     - OpenROAD, routed
+   * - flow_hold
+     - >= 0 ns
+     - 0.092 ns
+     - fast corner, clk_osc
+     - OpenROAD, routed
+   * - flow_routed
+     - 0 violations
+     - 0
+     - no corner
+     - OpenROAD, routed
+
+The project's own rows, held in the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 26 22
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - From
+   * - running_frequency
+     - within 100 ppm
+     - -74.46 ppm
+     - ss_cold (tt -38.09, ff_hot +3.24)
+     - extracted, transient at T/1000
+   * - restart_duty
+     - <= 0.5 us
+     - 0.061 us
+     - ff_hot
+     - extracted, transient
+   * - disabled_gate_stress
+     - <= 1.98 V
+     - 1.34 V
+     - ff_hot, comparator pfet
+     - extracted, transient
+   * - disabled_drain_stress
+     - <= 1.98 V
+     - 1.58 V
+     - ss_cold, comparator nfet
+     - extracted, transient
+   * - enable_follower_stress
+     - <= 1.98 V
+     - 1.56 V
+     - ss_cold
+     - extracted, transient
+   * - enable_follower_stress_ss_high
+     - <= 1.98 V
+     - 1.93 V
+     - ss_cold at 1.98 V, drain to source
+     - extracted, transient
+   * - bias_stability_ff_low
+     - <= 10 %
+     - 4.42 %
+     - ff_hot at 1.62 V
+     - extracted, transient
+   * - bypass_passes
+     - 0 edges
+     - 0
+     - every corner
+     - extracted, transient
+   * - bypass_quiet
+     - <= 0.18 V
+     - 0 V
+     - every corner
+     - extracted, transient
+
+At each corner's own supply and temperature, from the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - negative resistance at code 100 (ohm)
+     - 525.7
+     - 420.4
+     - 740.1
+   * - normal-to-margin ratio at code 100
+     - 3.05
+     - 3.02
+     - 2.92
+   * - supply current at rest, crystal not oscillating (uA)
+     - 181
+     - 115
+     - 365
+   * - supply current while oscillating (mA)
+     - 0.091
+     - 0.065
+     - 0.169
+   * - regulated amplitude at xin (Vpp)
+     - 0.577
+     - 0.504
+     - 0.605
+   * - core current at regulation, from the noise bench (uA)
+     - 42.1
+     - 32.9
+     - 32.1
+   * - motional current (mA peak) and drive (uW)
+     - 0.421, 5.3
+     - 0.401, 4.8
+     - 0.404, 4.9
+   * - xout trough (V) and PMOS Vsd at the xout crest (V)
+     - 0.231, 1.18
+     - 0.349, 0.93
+     - 0.150, 1.41
+   * - clk_out duty cycle, whole circuit (%)
+     - 49.10
+     - 49.68
+     - 49.09
 
 Modes
 -----
 
 Normal operation (en high, tm_margin and tm_bypass low).
-   The core runs from the bias generator's current, about 113 uA at tt at rest, and the
+   The core runs from the bias generator's current, about 114 uA at tt at rest, and the
    detector takes current away from it as the amplitude grows. At tt the amplitude at xin
    settles at 0.58 Vpp and the whole macro draws 0.09 mA.
 
@@ -145,19 +386,89 @@ Bypass (tm_bypass high).
 Disabled (en low).
    Every current is off and clk_out is low unless tm_bypass is high. The detector's hold node
    and follower gate are parked at vdd and the comparator input at its replica's level, so that
-   a restart with the crystal still ringing gives clean cycles at once (restart_duty) and no
-   AC-coupled device sees more than 1.98 V across any two terminals while the crystal rings
-   down, which takes about 0.7 ms.
+   a restart with the crystal still ringing gives clean cycles at once (restart_duty). The
+   crystal rings down with a time constant of about 0.7 ms (2 Lm / Rm); in the 10 us disabled
+   window of the restart bench no AC-coupled device saw more than 1.58 V between any two
+   terminals.
 
 Trim
 ----
 
-TRIM
+The trim switches add about 1 pF a step to each pin. Code 100 is nominal; code 000 gives the
+least load and the highest frequency. Frequencies are the .ac zero-reactance frequency against
+10 MHz at each corner's own supply and temperature, and the negative resistance is at tt,
+from the negres bench of the run above (extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Code
+     - tt (ppm)
+     - ss_cold (ppm)
+     - ff_hot (ppm)
+     - Rn at tt (ohm)
+   * - 000
+     - +93.80
+     - +33.66
+     - +190.68
+     - 690.5
+   * - 001
+     - +64.66
+     - +8.25
+     - +154.05
+     - 643.4
+   * - 010
+     - +38.97
+     - -14.20
+     - +121.94
+     - 600.7
+   * - 011
+     - +15.88
+     - -34.41
+     - +93.11
+     - 561.6
+   * - 100
+     - -5.05
+     - -52.75
+     - +67.12
+     - 525.7
+   * - 101
+     - -23.99
+     - -69.39
+     - +43.69
+     - 493.0
+   * - 110
+     - -41.14
+     - -84.51
+     - +22.65
+     - 463.3
+   * - 111
+     - -56.86
+     - -98.39
+     - +3.43
+     - 436.1
+
+The frequency that the receiver sees is the running frequency, below the .ac figure because
+regulation lowers the core's transconductance: -38.09 ppm at tt, -74.46 at ss_cold and +3.24
+at ff_hot at code 100 (steady, extracted). A trim table taken from .ac is therefore off by
+about 33 ppm at tt. The running frequency was simulated at code 100 only.
 
 Start-up
 --------
 
-STARTUP
+After the supply ramp (10 us, en high) the bias currents, xin and the slicer input are within
+2% of their final values after 43.7 us at tt, 71.8 us at ss_cold and 31.3 us at ff_hot, with
+the core bias overshooting by 1.2, 0.7 and 2.9%; with en toggled after the supply is up the
+overshoot is at most 6.3% (ff_hot) and the settling 13 us (powerup, extracted). The crystal
+then builds up from noise. From a 10 uV kick across the motional capacitance the model
+reaches 90% of its final amplitude in 1.70 ms at tt, 2.17 ms at ss_cold and 1.20 ms at
+ff_hot, and in tm_margin mode in 6.9, 9.6 and 4.0 ms (model bench of the run above; the
+tm_margin starts were run on that run's parameter files with model/startup_tb.sv). A part at
+the 90 ohm floor of negres_margin would take about 20 ms.
+
+When en rises with the crystal still ringing after 10 us disabled, every clk_out cycle from
+0.061 us on has a duty of 45 to 55% (restart, ff_hot; extracted).
 
 Model
 -----
@@ -187,7 +498,7 @@ With en low the core current is zero and the envelope decays through Rm and the 
 The parameter file holds the crystal, the core's pi network (gm and the admittance of each
 branch) against core current for each mode, the load capacitors' network for each trim code,
 the other blocks' loading of the pins, the tables H(A) and F(hold), and the hold
-capacitance. The model bench (`make model`) writes it at each corner from the transistor
+capacitance. The model bench (``make model``) writes it at each corner from the transistor
 level, with the four drawn blocks extracted:
 
 - .ac of pierce_core alone, with icore forced from 2% to 130% of its rest current, normal and
@@ -202,14 +513,63 @@ Hold is forced through a resistor with a 40 ns time constant, which keeps the ri
 follower leaves on it. The model's own Rn from these block figures is compared with the .ac
 Rn of the whole circuit, at each corner, for all eight codes in both modes.
 
-MODELTABLE
+.. list-table:: Model against the transistors, from the model and steady benches of the run above
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - core current at rest, into icore (uA)
+     - 9.42
+     - 7.42
+     - 13.56
+   * - hold capacitance (pF) and decay time constant at 0.6 Vpp (us)
+     - 4.13, 1.65
+     - 4.63, 2.08
+     - 3.67, 1.28
+   * - Rn at code 100, model / extracted .ac (ohm)
+     - 525.5 / 525.7
+     - 420.2 / 420.3
+     - 744.6 / 744.6
+   * - Rn at code 100 with tm_margin, model / extracted .ac (ohm)
+     - 172.3 / 172.3
+     - 139.1 / 139.1
+     - 255.4 / 255.4
+   * - worst Rn error over 8 codes and both modes (%)
+     - 0.04
+     - 0.03
+     - 0.04
+   * - zero-reactance frequency at rest, model / extracted .ac (ppm)
+     - -5.22 / -5.05
+     - -52.84 / -52.69
+     - +67.41 / +67.63
+   * - running frequency, model / steady (ppm)
+     - -37.01 / -38.09
+     - -71.09 / -74.46
+     - +3.03 / +3.24
+   * - regulated amplitude at xin, model / steady (Vpp)
+     - 0.717 / 0.577
+     - 0.627 / 0.504
+     - 0.760 / 0.605
+   * - current into icore at regulation, model / noise bench (uA)
+     - 0.91 / 3.10
+     - 0.87 / 2.52
+     - 0.81 / 2.25
+   * - start-up to 90% from a 10 uV kick (ms)
+     - 1.70
+     - 2.17
+     - 1.20
 
 The model uses the small-signal transconductance of the core at the steered current. The
 large-signal compression of M1 is left out, so the model regulates where the small-signal Rn
-equals Rm, at a lower core current and a higher amplitude than the transistors. Its
-regulated amplitude reads high by 0.14 to 0.16 Vpp, and its running frequency is within 2 ppm
-of steady's. The detector is first order in both directions, so a hold node that is too slow
-shows as overshoot and ringing, not as sustained squegging.
+equals Rm, at about a third of the transistors' core current and a higher amplitude. Its
+regulated amplitude reads high by 0.12 to 0.16 Vpp, and its running frequency is within
+3.4 ppm of steady's. The detector is first order in both directions, so a hold node that is
+too slow shows as overshoot and ringing, not as sustained squegging: with the hold capacitor
+100 times larger (the planted fault hold_cap_too_large, 348 to 435 pF extracted, a decay time
+constant of 116 to 189 us) the model overshoots by 81 to 99% at the three corners.
 
 To run the model in a testbench, instantiate it with the parameter file::
 
@@ -255,14 +615,22 @@ tm_margin or tm_bypass clears osc_ok and restarts SETTLE, and osc_ok stays low i
        to 1.41 MHz passes 10 MHz and rejects 5 and 20 MHz
 
 osc_ok rises 32.05 ms after en or a mode change with a running oscillator. The logic bench
-(`make logic`) runs the checker in Icarus around the model at tt and checks osc_ok in a normal
+(``make logic``) runs the checker in Icarus around the model at tt and checks osc_ok in a normal
 start, a tm_margin start with en low for 10 ms, a change of tm_margin and of tm_bypass while
 osc_ok is high (ext_clk running in bypass), en falling in a window, and, with clocks of its
 own, an oscillator stopped and restarted at the same phase of a later window, twice, half and
 4.17 times the frequency, and a dead oscillator. A reset test counts unknown outputs after
 reset.
 
-CHECKERFIGURES
+In the run above the logic bench reported no failed check and no unknown output after reset
+(66 s of CPU). The flow script (``make flow``) takes osc_check through the kit's stock
+OpenROAD flow on sky130hd with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+libraries, a 5% derate on cells and nets and a 0.1 ns hold margin, clk_ref constrained at
+1000 ns and clk_osc at 100 ns as asynchronous clocks. The routed block is 80 x 80 um with
+2457 um2 of cells (52% utilisation). Its worst setup slack is 94.86 ns (slow, clk_osc), its
+worst hold slack 0.092 ns (fast, clk_osc), and the router and antenna checks report no
+violation. The planted fault osc_ok_kept_on_mode_change, in which osc_ok is not cleared on a
+change of tm_margin, gives three failed checks.
 
 Production margin test
 ----------------------
@@ -273,13 +641,14 @@ mismatch sample, against the crystal's 60 ohm. A production test asserts tm_marg
 waits for osc_ok (SETTLE covers the slowest start, about 20 ms at 90 ohm, and osc_ok follows
 one window later, 32 ms after en), and passes a part whose osc_ok rises. Such a part starts
 with a transconductance margin of three in normal mode. The model starts in tm_margin mode in
-MARGINSTART at the three corners.
+6.9 ms at tt, 9.6 ms at ss_cold and 4.0 ms at ff_hot, and the extracted Rn in this mode is at
+least 101.0 ohm over the ranges and 130.9 ohm over 30 mismatch samples.
 
 Phase noise
 -----------
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the
-phase noise is an estimate. The noise bench (`make noise`) drives the pins with the regulated
+phase noise is an estimate. The noise bench (``make noise``) drives the pins with the regulated
 motional current of 0.42 mA peak until the core current settles, holds the detector's node
 where it sits, and runs .noise of the voltage across the pins with the motional arm open and
 C0 in place. Every device makes its noise, the poly resistors included (a res_high_po alone
@@ -290,20 +659,64 @@ model of feedback oscillator noise spectrum", Proc. IEEE, 1966) gives
 L(fm) = 10 log10[(S / 2 Pc) (1 + (f0 / (2 QL fm))^2)]. At 1 kHz the offset is beyond f0 /
 (2 QL), about 226 Hz, so the floor term sets the figure.
 
-NOISETABLE
+.. list-table:: Phase noise estimate, from the noise bench of the run above (extracted, .noise)
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - core current at the noise point (uA)
+     - 41.3
+     - 32.2
+     - 31.4
+   * - noise EMF of the circuit, and with Rm (nV/rtHz)
+     - 7.14, 7.21
+     - 6.01, 6.07
+     - 5.83, 5.93
+   * - loaded Q
+     - 22125
+     - 22125
+     - 22125
+   * - phase noise at 1 kHz (dBc/Hz)
+     - -130.66
+     - -132.15
+     - -132.34
 
 The estimate leaves out low-frequency noise of the core current, which the transconductance
 turns into frequency noise. An open-loop side estimate (the .ac frequency's sensitivity to
 the mirror gate voltage times the .noise of icore at 1 kHz) gives about -117 dBc/Hz at 1 kHz at
 tt and ss_cold and -125 at ff_hot. The amplitude loop, open in that estimate, should lower it,
-but this is not shown, and the phase_noise row is held open for it in signoff/pending. The
+but this is not shown, and an item stays open for it in signoff/pending
+(phase_noise_upconversion). The
 noise is taken as stationary over the cycle, the slicer's own noise is linearised at its trip
 point, and AM-to-PM conversion is left out.
 
 What is not signed off
 ----------------------
 
-OPEN
+Every row of the specification is met in the run named above, and each configuration ends
+SIGNOFF PASS. The following is not signed off, or was not run:
+
+- The top level is not drawn. The wires between the blocks are capacitors estimated from the
+  floorplan, and the slicer is a schematic. The four drawn blocks are extracted with
+  capacitance only, without wire resistance.
+- No Liberty view of the macro is made; the specification table judges it.
+- The blocks' DRC runs the kit's KLayout deck and Magic without antenna and density rules.
+- With a 1 ms supply ramp, startup reads 983 us against 200, because the row counts from the
+  start of the ramp (crossings run, outside CI; startup_slow_ramp in signoff/pending).
+- The phase noise is an estimate that leaves out up-converted low-frequency noise
+  (phase_noise_upconversion in signoff/pending).
+- The model does not squeg with a hold capacitor 100 times larger, because its detector is
+  first order; its self-test that asks for squegging is a listed miss
+  (model_squegging_selftest in signoff/pending). The model leaves out the large-signal
+  compression of the core and takes the slicer's threshold as 50 mVpp without a measurement.
+- osc_check's logic bench runs the model at the typical corner only, where the tm_margin start
+  takes 6.9 ms, so SETTLE is checked for its timing but not against a part at the 90 ohm
+  floor.
+- The crossings of the supply, temperature and process ranges beyond the rows' own are run
+  outside CI (doc/crossings.rst).
 
 Curves
 ------

@@ -211,13 +211,13 @@ Hold level read 10 mV low with hold forced hard
 Detector time constant hidden by a short window
    The first charge measurement of the hold node integrated two cycles after a 10 mV step.
    With the hold capacitor 100 times larger the forcing time constant is 3.9 us, so it read
-   126 pF for 390 pF and the planted fault passed model_overshoot (13% against 87%). The
+   126 pF for 390 pF and the planted fault passed model_overshoot (13% at tt). The
    window now spans ten forcing time constants, grows until the current has fallen to 5% of
    its peak, and a second pass forces through a resistor scaled to the first pass's
    capacitance.
 
 Squegging not reproduced
-   With a hold capacitor 100 times larger the model overshoots by 87% at tt and rings down
+   With a hold capacitor 100 times larger the model overshoots by 81 to 99% and rings down
    within 2 ms instead of squegging, because the detector is modelled as one time constant
    (hold capacitance over the node's conductance) in both directions. The fast attack and slow
    decay of the real peak detector are not modelled. The self-test that asks for squegging is

@@ -42,7 +42,7 @@ def negres_temperature(folder, run):
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("negative resistance (ohm)")
     axes.set_title("Negative resistance at code 100, normal mode")
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=8, loc="center right")
     axes.grid(alpha=0.3)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     footer(figure, run, "drift bench, extracted blocks, .ac")

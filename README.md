@@ -26,19 +26,17 @@ plasma-wave receiver that clocks its switched-capacitor filter from clk_out.
 
 ## Results
 
-Every figure below comes from one `make check` of the design as committed at 6dcb2da, run by
+Every figure below comes from one `make check` of the design as committed at 271e55d, run by
 .ci/run on a clean clone, at the three corners of the specification (tt; ss, res and cap high,
 1.62 V, -40 C; ff, res and cap low, 1.98 V, 85 C), except where a row says otherwise. The worst
 case over each row's corners, supplies, temperatures and mismatch samples is given, with the
-range of all values. The last column names the blocks that were simulated from their extraction
-(Magic, capacitance only, parallel fingers merged); every other block, and always the slicer, is
-its schematic, and the wires between blocks are the floorplan's estimates. That run took 22
-minutes on 8 cores: the four block configurations ended SIGNOFF PASS, and sasxo SIGNOFF OPEN
-with 24 of its 32 items passed and the other 8 the rows of the model, osc_check and its flow,
-which signoff/pending holds. The mismatch rows moved from the run before the fingers were
-merged (negres_normal_mc 391.8 to 409.6 ohm, negres_drift_mc 11.35 to 7.66%): a merged device
-draws one sample at the sigma of its fingers' mean where each finger drew its own, so the
-samples are not the same.
+range of all values. The last column says what was simulated: the blocks taken from their
+extraction (Magic, capacitance only, parallel fingers merged), where every other block, and
+always the slicer, is its schematic and the wires between blocks are the floorplan's
+estimates; the model, whose parameters the model bench takes from the same blocks at the same
+corner; or the logic tools. That run took 26 minutes on 8 cores, and all five configurations
+ended SIGNOFF PASS, sasxo with all 32 of its rows and both of its planted faults caught. The
+datasheet, doc/datasheet.rst, gives the same run's figures with the design's description.
 
 | configuration | row | worst | all values | limit | where | extracted |
 |---|---|---|---|---|---|---|
@@ -66,6 +64,16 @@ samples are not the same.
 | sasxo | bias_stability_ff_low | 4.42% | 4.42 | at most 10 | ff_hot, 1.62 V | all four |
 | sasxo | bypass_passes | 0 edges | 0 at each corner | 0 | all three | all four |
 | sasxo | bypass_quiet | 0 V | 0 at each corner | at most 0.18 | all three | all four |
+| sasxo | model_negres | 0.04% | 0.03 to 0.04 | at most 10 | tt and ff_hot, worst of 8 codes in both modes | model against all four |
+| sasxo | model_overshoot | 0.00% | 0 at each corner | at most 20 | all three | model |
+| sasxo | model_squegging | 0.001% | 0 to 0.001 | at most 2 | tt | model |
+| sasxo | startup_time (stretch) | 2.168 ms | 1.199 to 2.168 (tt 1.701) | at most 3 | ss_cold | model |
+| sasxo | phase_noise (stretch) | -130.66 dBc/Hz | -132.34 to -130.66 | at most -120 | tt, an estimate | all four, .noise |
+| sasxo | logic_bench | 0 failures | 0 | 0 | no corner | Icarus, model at tt |
+| sasxo | logic_reset | 0 outputs | 0 | 0 | no corner | Icarus |
+| sasxo | flow_setup | 94.86 ns | 94.86 | at least 0 | slow corner, clk_osc | OpenROAD, routed |
+| sasxo | flow_hold | 0.092 ns | 0.092 | at least 0 | fast corner, clk_osc | OpenROAD, routed |
+| sasxo | flow_routed | 0 violations | 0 | 0 | no corner | OpenROAD, routed |
 | pierce_core | negres_normal | 350.9 ohm | 350.9 to 634.8 | at least 300 | ss_cold | pierce_core |
 | load_caps | frequency | +69.89 ppm | -51.16 to +69.89 | within 100 | ff_hot | load_caps |
 | bias_pwl | startup | 69.63 us | 30.57 to 69.63 | at most 200 | ss_cold | bias_pwl |
@@ -74,10 +82,12 @@ samples are not the same.
 signoff/sasxo.toml carries every row of the specification and the project's own rows
 (bypass, restart, running frequency, and two crossings of the ranges kept as rows); each block's configuration carries its one locked row
 with that block alone extracted, and passes DRC (the kit's KLayout deck and Magic) and LVS.
-The rows of the model, osc_check and its flow (model_negres, model_overshoot, model_squegging,
-logic_bench, logic_reset, flow_setup, flow_hold, flow_routed) and the stretch rows
-(startup_time, phase_noise) have no part behind them yet and stand in signoff/pending, which
-CI prints with the other open items.
+The planted faults are caught in that run: vgs_kick_open (bias_pwl, startup), xout_strap_across_xin
+(load_caps, LVS), hold_cap_too_large (sasxo, model_overshoot 81 to 99% at the three corners) and
+osc_ok_kept_on_mode_change (sasxo, three failed checks of logic_bench). signoff/pending, which CI
+prints, holds three open items: the 1 ms supply ramp of the crossings run, the model's
+self-test that asks for squegging (a listed miss), and the low-frequency noise that the phase
+noise estimate leaves out.
 
 The benches print more than the rows judge. From the same run, all four blocks extracted,
 at each corner's own temperature and supply:
