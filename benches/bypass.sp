@@ -1,6 +1,8 @@
 bypass: ext_clk to clk_out with tm_bypass, and a quiet output when disabled
 .include ip/sasxo.spice
 
+.param cstray=2p
+
 vsup vdd 0 {vdd}
 ven en_drive 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0)
 ren en_drive en 1k
@@ -14,10 +16,15 @@ vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 {vdd}
 
-xdut vdd 0 xin xout en tm_margin tm_bypass ext_clk trim0 trim1 trim2 clk_out sasxo
+xdut vdd 0 xin xout en tm_margin tm_bypass ext_clk trim0 trim1 trim2 clk_out clk_ready sasxo
 xbuf clk_out 0 0 vdd vdd clk_buf sky130_fd_sc_hd__buf_2
 cnext clk_buf 0 10f
+xbuf_ready clk_ready 0 0 vdd vdd ready_buf sky130_fd_sc_hd__buf_2
 c0 xin xout 3p
+
+* the board: pad, esd, package lead and trace from each crystal pin to ground
+cstray_xin xin 0 {cstray}
+cstray_xout xout 0 {cstray}
 
 .control
 save v(ext_clk) v(clk_buf)

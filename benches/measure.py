@@ -10,6 +10,9 @@ MOTIONAL_R = 60.0
 MOTIONAL_L = 21.128e-3
 MOTIONAL_C = 12e-15
 SHUNT_C = 3e-12
+
+# the board at each crystal pin: pad, esd, package lead and trace
+BOARD_C = 2e-12
 NOMINAL_HZ = 10e6
 
 

@@ -221,29 +221,33 @@ def small_signal_deck(setup):
         "xload 0 l_in l_out trim0 trim1 trim2 load_caps",
         "vl_in l_in 0 dc 0.5 ac 0", "vl_out l_out 0 dc 0.5 ac 0",
 
-        # the rest of the pins' loads: regulator, slicer and wires
-        "xother_bias vdd 0 en o_iref o_ibias bias_pwl",
-        "xother_reg vdd 0 en o_in o_iref o_ibias o_icore amp_reg",
+        # the rest of the pins' loads: regulator, slicer, wires and the board
+        "xother_bias vdd 0 en o_iref o_ibias o_islice bias_pwl",
+        "xother_reg vdd 0 en o_in o_iref o_ibias o_icore o_ok amp_reg",
         "vo_icore o_icore 0 dc 1",
-        "xother_slicer vdd 0 en low low o_in o_clk slicer",
+        "xother_slicer vdd 0 en low low low o_in o_ok o_islice o_clk o_ready slicer",
+        "xother_ready o_ready 0 0 vdd vdd o_ready_buf sky130_fd_sc_hd__buf_2",
         "xother_buf o_clk 0 0 vdd vdd o_buf sky130_fd_sc_hd__buf_2",
         "conext o_buf 0 10f",
-        "xother_wires 0 o_in o_out o_iref o_ibias o_icore o_clk sasxo_wires",
+        "xother_wires 0 o_in o_out o_iref o_ibias o_icore o_islice o_ok o_clk o_ready sasxo_wires",
+        f"cother_stray_in o_in 0 {measure.BOARD_C}", f"cother_stray_out o_out 0 {measure.BOARD_C}",
         "vo_in o_in 0 dc 0.5 ac 0", "vo_out o_out 0 dc 0.5 ac 0",
 
         # the whole circuit, with a probe in icore, and the crystal's shunt
         # capacitance with the probe in place of the motional branch
         "vw_tm w_tm 0 0",
-        "xw_bias vdd 0 en w_iref w_ibias bias_pwl",
-        "xw_reg vdd 0 en w_in w_iref w_ibias w_icore_reg amp_reg",
+        "xw_bias vdd 0 en w_iref w_ibias w_islice bias_pwl",
+        "xw_reg vdd 0 en w_in w_iref w_ibias w_icore_reg w_ok amp_reg",
         "vw_icore w_icore_reg w_icore 0",
         "xw_core vdd 0 en w_tm w_in w_out w_icore pierce_core",
-        "xw_slicer vdd 0 en low low w_in w_clk slicer",
+        "xw_slicer vdd 0 en w_tm low low w_in w_ok w_islice w_clk w_ready slicer",
+        "xw_ready w_ready 0 0 vdd vdd w_ready_buf sky130_fd_sc_hd__buf_2",
         "xw_load 0 w_in w_out trim0 trim1 trim2 load_caps",
-        "xw_wires 0 w_in w_out w_iref w_ibias w_icore w_clk sasxo_wires",
+        "xw_wires 0 w_in w_out w_iref w_ibias w_icore w_islice w_ok w_clk w_ready sasxo_wires",
         "xw_buf w_clk 0 0 vdd vdd w_buf sky130_fd_sc_hd__buf_2",
         "cw_next w_buf 0 10f",
         f"cw_shunt w_in w_out {measure.SHUNT_C}",
+        f"cw_stray_in w_in 0 {measure.BOARD_C}", f"cw_stray_out w_out 0 {measure.BOARD_C}",
         "iw_probe w_out w_in dc 0 ac 1",
         ".end"]
     return lines
@@ -251,13 +255,16 @@ def small_signal_deck(setup):
 
 def detector_deck(setup):
     return common(setup) + [
-        "xbias vdd 0 en iref ibias bias_pwl",
-        "xreg vdd 0 en xin iref ibias icore_reg amp_reg",
+        "xbias vdd 0 en iref ibias islice bias_pwl",
+        "xreg vdd 0 en xin iref ibias icore_reg amp_ok amp_reg",
         "vicore icore_reg icore 0",
         "xcore vdd 0 en low xin xout icore pierce_core",
         "xload 0 xin xout low low high load_caps",
-        "xwires 0 xin xout iref ibias icore clk sasxo_wires",
+        "xwires 0 xin xout iref ibias icore islice amp_ok clk ready sasxo_wires",
         "rclk clk 0 1meg",
+        "rready ready 0 1meg",
+        "rislice islice 0 10k",
+        f"cstray_xin xin 0 {measure.BOARD_C}", f"cstray_xout xout 0 {measure.BOARD_C}",
 
         # xin driven through a low source resistance, amplitude set by node amp
         "vamp amp 0 dc 0",

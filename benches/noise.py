@@ -89,9 +89,9 @@ def noise_top(lines):
         elif words[:2] == [".ends", "sasxo"]:
             words = [".ends", "sasxo_noise"]
         elif name == "xreg":
-            if words[7:] != ["icore", "amp_reg"]:
-                raise measure.MeasureError(f"xreg does not end in icore amp_reg: {line.strip()!r}")
-            words = [*words[:7], "icore_reg", "hold", "amp_reg_held"]
+            if words[7:] != ["icore", "amp_ok", "amp_reg"]:
+                raise measure.MeasureError(f"xreg does not end in icore amp_ok amp_reg: {line.strip()!r}")
+            words = [*words[:7], "icore_reg", "amp_ok", "hold", "amp_reg_held"]
         elif name == "xcore":
             if words[1] != "vdd":
                 raise measure.MeasureError(f"xcore's first pin is not vdd: {line.strip()!r}")
@@ -110,7 +110,7 @@ def noise_top(lines):
 def setup_for(header, cells, vdd):
     return steady.Setup(
         header=header, cells=cells, vdd=vdd,
-        dut="xdut vdd 0 xin xout en tm_margin tm_bypass ext_clk trim0 trim1 trim2 clk_out "
+        dut="xdut vdd 0 xin xout en tm_margin tm_bypass ext_clk trim0 trim1 trim2 clk_out clk_ready "
             "vdd_core icore icore_reg hold sasxo_noise")
 
 

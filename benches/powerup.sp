@@ -3,6 +3,7 @@ powerup: supply ramp with en high, then a second enable on a steady supply
 
 * en follows the supply, drops 240 us after the ramp and rises again 20 us later
 .param ramp=10u
+.param cstray=2p
 .csparam ramp={ramp}
 vsup vdd 0 pwl(0 0 {ramp} {vdd})
 vlevel level 0 {vdd}
@@ -17,22 +18,27 @@ vtrim1 trim1 0 0
 vtrim2 trim2 0 pwl(0 0 {ramp} {vdd})
 
 * the blocks of sasxo, with ammeters on the currents that pass between them
-xbias vdd 0 en iref_out ibias_det bias_pwl
+xbias vdd 0 en iref_out ibias_det islice bias_pwl
 vmeter_iref iref_out iref 0
-xreg vdd 0 en xin iref ibias_det icore_reg amp_reg
+xreg vdd 0 en xin iref ibias_det icore_reg amp_ok amp_reg
 vmeter_icore icore icore_reg 0
 xcore vdd 0 en tm_margin xin xout icore pierce_core
-xslicer vdd 0 en tm_bypass ext_clk xin clk_out slicer
+xslicer vdd 0 en tm_margin tm_bypass ext_clk xin amp_ok islice clk_out clk_ready slicer
 xloads 0 xin xout trim0 trim1 trim2 load_caps
 xbuf clk_out 0 0 vdd vdd clk_buf sky130_fd_sc_hd__buf_2
 cnext clk_buf 0 10f
+xbuf_ready clk_ready 0 0 vdd vdd ready_buf sky130_fd_sc_hd__buf_2
 
-xwires 0 xin xout iref ibias_det icore clk_out sasxo_wires
+xwires 0 xin xout iref ibias_det icore islice amp_ok clk_out clk_ready sasxo_wires
 
 * crystal shunt capacitance; the motional branch carries no DC and is left out,
 * because over 500 us the oscillation it allows would start and move the very
 * currents that this bench compares with the operating point
 c0 xin xout 3p
+
+* the board: pad, esd, package lead and trace from each crystal pin to ground
+cstray_xin xin 0 {cstray}
+cstray_xout xout 0 {cstray}
 
 * with no crystal, gear integration can be used, whose ammeter currents do not
 * ring from step to step as trapezoidal ones do (1.5% at ss_cold)

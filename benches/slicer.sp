@@ -15,11 +15,20 @@ vxtal xtal 0 dc 0.55 sin(0.55 {0.61*xin_pp} 10meg)
 rsource xtal xin 600
 cxin xin 0 18p
 
-xdut vdd 0 en tm_bypass ext_clk xin clk_out slicer
+* the slicer takes its current from the bias generator, and amp_ok from a gate
+xbias vdd 0 en iref ibias_det islice bias_pwl
+riref iref 0 10k
+ribias ibias_det 0 10k
+vok ok_drive 0 {vdd}
+rok ok_drive amp_ok 1k
+vtm tm_margin 0 0
+
+xdut vdd 0 en tm_margin tm_bypass ext_clk xin amp_ok islice clk_out clk_ready slicer
 
 * clock load
 xbuf clk_out 0 0 vdd vdd buf_out sky130_fd_sc_hd__buf_2
 cload buf_out 0 10f
+xbuf_ready clk_ready 0 0 vdd vdd ready_buf sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1

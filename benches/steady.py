@@ -15,6 +15,9 @@ import spice
 MAX_POINTS = 6
 CLOSE_OHM = 0.25
 FIRST_CURRENT = 0.41e-3
+
+# tm_margin leaves the amplitude unregulated, about 0.3 Vpp
+FIRST_CURRENT_MARGIN = 0.22e-3
 GROWTH = 1.15
 SEARCH_STEPS_PER_CYCLE = 50
 MIN_HOLD_CYCLES = 150
@@ -53,10 +56,12 @@ class Setup:
     settle_nodes: list = field(default_factory=list)
     clock: str = "clk_buf"
     crest_node: str = ""
-    dut: str = "xdut vdd 0 xin xout en tm_margin tm_bypass ext_clk trim0 trim1 trim2 clk_out sasxo"
+    margin: bool = False
+    dut: str = "xdut vdd 0 xin xout en tm_margin tm_bypass ext_clk trim0 trim1 trim2 clk_out clk_ready sasxo"
     load: list = field(default_factory=lambda: [
         "xbuf clk_out 0 0 vdd vdd clk_buf sky130_fd_sc_hd__buf_2",
         "cnext clk_buf 0 10f",
+        "xbuf_ready clk_ready 0 0 vdd vdd ready_buf sky130_fd_sc_hd__buf_2",
     ])
 
 
@@ -65,7 +70,7 @@ def sources(setup):
         f"vsup vdd 0 {setup.vdd}",
         f"ven en_drive 0 {setup.vdd}",
         "ren en_drive en 1k",
-        "vtm tm_margin 0 0",
+        f"vtm tm_margin 0 {setup.vdd if setup.margin else 0}",
         "vbypass tm_bypass 0 0",
         "vext ext_clk 0 0",
         "vtrim0 trim0 0 0",
@@ -75,6 +80,8 @@ def sources(setup):
         setup.dut,
         *setup.load,
         f"c0 xin xout {measure.SHUNT_C}",
+        f"cstray_xin xin 0 {measure.BOARD_C}",
+        f"cstray_xout xout 0 {measure.BOARD_C}",
     ]
 
 
@@ -202,7 +209,7 @@ class Search:
         narrow it by a quadratic in the reciprocal current through the three points
         nearest the root, or by false position where that root leaves the
         bracket."""
-        current = FIRST_CURRENT
+        current = FIRST_CURRENT_MARGIN if self.setup.margin else FIRST_CURRENT
         above = below = None
         points = []
         for index in range(MAX_POINTS):
@@ -409,6 +416,18 @@ def subckt_lines(path):
         return [line.rstrip("\n") for line in handle if not re.match(r"\s*\.include\b", line, re.I)]
 
 
+def margin_mode():
+    """tm_margin from the row's parameter: 0 (or unset) or 1."""
+    text = os.environ.get("SIGNOFF_TM_MARGIN", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise measure.MeasureError(f"tm_margin parameter {text!r} is not a number")
+    if value not in (0.0, 1.0):
+        raise measure.MeasureError(f"tm_margin parameter {text!r} is neither 0 nor 1")
+    return value == 1.0
+
+
 def main():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if name not in os.environ:
@@ -420,7 +439,8 @@ def main():
     cells += missing_blocks(cells)
     cells += subckt_lines(os.path.join(IP, "sasxo.spice"))
     setup = Setup(header=header, cells=cells, vdd=float(os.environ["SIGNOFF_VDD"]),
-                  state_nodes=STATE_NODES, settle_nodes=SETTLE_NODES, crest_node=CREST_NODE)
+                  state_nodes=STATE_NODES, settle_nodes=SETTLE_NODES, crest_node=CREST_NODE,
+                  margin=margin_mode())
     run(setup, os.environ["SIGNOFF_DIR"], fine="--no-running-frequency" not in sys.argv[1:])
 
 

@@ -1,4 +1,4 @@
-.subckt amp_reg vdd vss en xin iref ibias_det icore
+.subckt amp_reg vdd vss en xin iref ibias_det icore amp_ok
 
 * enable
 xinv_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate, minimum size
@@ -115,5 +115,9 @@ xdrop_rep_20 drop_rep_19 drop_rep_20 vss sky130_fd_pr__res_high_po w=0.35 l=63.4
 xdrop_rep_21 drop_rep_20 drop_rep_21 vss sky130_fd_pr__res_high_po w=0.35 l=63.48
 xdrop_rep_22 drop_rep_21 drop_rep_22 vss sky130_fd_pr__res_high_po w=0.35 l=63.48
 xdrop_rep_23 drop_rep_22 shift vss sky130_fd_pr__res_high_po w=0.35 l=63.48
+
+* interim amp_ok
+xok_p amp_ok enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xok_n amp_ok enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends amp_reg

@@ -1,4 +1,4 @@
-.subckt bias_pwl vdd vss en iref ibias_det
+.subckt bias_pwl vdd vss en iref ibias_det islice
 
 * enable
 xinv_en_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static gate, minimum size
@@ -77,6 +77,7 @@ xout_ptat iref ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=53.8 l=4 nf=12 ad=7.804
 xout_pwl iref pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=58.8 l=4 nf=12 ad=11.37 as=8.526 pd=83.04 ps=62.28 $ 3.68 units, sets the slope above the breakpoint
 xdet_vgs ibias_det vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.54 l=4 nf=3 ad=2.23 as=2.23 pd=16.545 ps=16.545 $ 0.72 units, 2 uA flat
 xdet_ptat ibias_det ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.54 l=4 nf=3 ad=2.23 as=2.23 pd=16.545 ps=16.545
+xslice_vgs islice vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 4 units, flat, for the slicer
 
 * vgs start-up
 xvgs_su_pull1 vgs_su_mid1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.0725 as=0.145 pd=0.79 ps=1.58 $ three in series, 0.2 uA bleed

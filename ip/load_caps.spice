@@ -1,6 +1,7 @@
 .subckt load_caps vss xin xout trim0 trim1 trim2
 
 * fixed load on xin, 1 pF units
+* 2 pF less on each pin than the load needs, because the board adds about that much
 xc1_fixed_1 xin vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 1 pF unit, kept under 30 um a side
 xc1_fixed_2 xin vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xc1_fixed_3 xin vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
@@ -12,8 +13,6 @@ xc1_fixed_8 xin vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xc1_fixed_9 xin vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xc1_fixed_10 xin vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xc1_fixed_11 xin vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-xc1_fixed_12 xin vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-xc1_fixed_13 xin vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xc1_fixed_quarter xin vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18 $ 0.25 pf, centres code 100 at tt
 
 * fixed load on xout, larger so the xout trough keeps M1 saturated
@@ -38,8 +37,6 @@ xc2_fixed_18 xout vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xc2_fixed_19 xout vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xc2_fixed_20 xout vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xc2_fixed_21 xout vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-xc2_fixed_22 xout vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-xc2_fixed_23 xout vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xc2_fixed_quarter xout vss sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
 
 * trim bit 0, 1 pF on each pin

@@ -1,4 +1,4 @@
-.subckt slicer vdd vss en tm_bypass ext_clk xin clk_out
+.subckt slicer vdd vss en tm_margin tm_bypass ext_clk xin amp_ok islice clk_out clk_ready
 
 * coupling and bias
 * bottom plate on xin, where the 18 pF load swamps its parasitic
@@ -57,5 +57,12 @@ xdrv1_n mux_b mux vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 p
 xdrv1_p mux_b mux vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ 2x nfet
 xdrv2_n clk_out mux_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ about 100 ps into a buf_2 and 50 fF of wire
 xdrv2_p clk_out mux_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 2x nfet
+
+* interim islice load and clk_ready
+xslice_diode islice islice vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xready_inv_p ready_b amp_ok vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xready_inv_n ready_b amp_ok vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=2.16 ps=2.16
+xready_p clk_ready ready_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xready_n clk_ready ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=2.16 ps=2.16
 
 .ends slicer

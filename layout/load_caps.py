@@ -13,14 +13,14 @@ INSET = 0.195
 # slots, top row first: F fixed, S spare dummy, Q quarter unit with two
 # dummy fillers, 0 1 2 trim bit; columns 0-2 load xin, 3-6 load xout
 PATTERN = [
-    "FSFFFFF",
+    "FSFSFFF",
     "F1FF1FF",
     "2F22FF2",
-    "FQFFF0F",
-    "FFFFQSF",
+    "FQSFF0F",
+    "SFFFQSF",
     "2022FF2",
     "F1FFF1F",
-    "SFSFFFF",
+    "SFSFFFS",
 ]
 XIN_COLUMNS = 3
 

@@ -218,9 +218,9 @@ def test_top_rewired():
     subckts = [line.split() for line in top if line.startswith(".subckt")]
     assert subckts[0][1] == "sasxo_noise" and subckts[0][-4:] == ["vdd_core", "icore", "icore_reg", "hold"]
     assert ".ends sasxo_noise" in top
-    assert lines["xreg"][-3:] == ["icore_reg", "hold", "amp_reg_held"]
+    assert lines["xreg"][-4:] == ["icore_reg", "amp_ok", "hold", "amp_reg_held"]
     assert lines["xcore"][1:3] == ["vdd_core", "vss"] and "icore" in lines["xcore"]
-    assert lines["xwires"] == "xwires vss xin xout iref ibias_det icore clk_out sasxo_wires".split()
+    assert lines["xwires"] == "xwires vss xin xout iref ibias_det icore islice amp_ok clk_out clk_ready sasxo_wires".split()
 
 
 def test_top_without_regulator_fails():
@@ -231,7 +231,7 @@ def test_top_without_regulator_fails():
 
 def test_regulator_held():
     held = noise.held_regulator(read_lines("amp_reg.spice"))
-    assert held[0].split() == ".subckt amp_reg_held vdd vss en xin iref ibias_det icore hold".split()
+    assert held[0].split() == ".subckt amp_reg_held vdd vss en xin iref ibias_det icore amp_ok hold".split()
     assert held[-1] == ".ends amp_reg_held"
 
 
