@@ -99,3 +99,30 @@ def test_last_crest(sign):
     current = sign * 1e-3 * np.cos(2 * math.pi * (time - 9.3 * period) / period)
     index = steady.last_crest(time, current, period)
     assert time[index] == pytest.approx(9.3 * period, abs=period / 200)
+
+
+@pytest.mark.parametrize("text, expected", [("0", False), ("1", True), ("1.0", True)])
+def test_margin_mode(monkeypatch, text, expected):
+    monkeypatch.setenv("SIGNOFF_TM_MARGIN", text)
+    assert steady.margin_mode() is expected
+    setup = steady.Setup(header=[], cells=[], vdd=1.8, margin=steady.margin_mode())
+    assert f"vtm tm_margin 0 {1.8 if expected else 0}" in steady.sources(setup)
+
+
+def test_margin_mode_unset(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TM_MARGIN", raising=False)
+    assert steady.margin_mode() is False
+
+
+@pytest.mark.parametrize("text", ["yes", "0.5", ""])
+def test_margin_mode_garbled_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_TM_MARGIN", text)
+    with pytest.raises(measure.MeasureError):
+        steady.margin_mode()
+
+
+def test_board_stray_on_both_pins():
+    lines = steady.sources(steady.Setup(header=[], cells=[], vdd=1.8))
+    assert f"cstray_xin xin 0 {measure.BOARD_C}" in lines
+    assert f"cstray_xout xout 0 {measure.BOARD_C}" in lines
+    assert measure.BOARD_C == 2e-12
