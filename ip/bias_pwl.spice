@@ -9,17 +9,29 @@ xinv_en_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 xvgs_pdiode vgs_pg vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ wide unit keeps vsg near 1.2 V at ss, -40 C
 xvgs_pload vgs_x vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xvgs_pres vgs_y vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xvgs_ref vgs_x vgs_y vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near its zero-tc point, vgs about 0.67 V
+* the reference is a stack of eight minimum-width short nfets, whose threshold moves about three times
+* as far over process as a wide long one's, so ivgs is nearly as high at ss with res high as at ff with res low
+xvgs_ref1 vgs_x vgs_y vgs_st1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ vgs about 0.96 V at 1.7 uA, close to its zero-tc point
+xvgs_ref2 vgs_st1 vgs_y vgs_st2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xvgs_ref3 vgs_st2 vgs_y vgs_st3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xvgs_ref4 vgs_st3 vgs_y vgs_st4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xvgs_ref5 vgs_st4 vgs_y vgs_st5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xvgs_ref6 vgs_st5 vgs_y vgs_st6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xvgs_ref7 vgs_st6 vgs_y vgs_st7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xvgs_ref8 vgs_st7 vgs_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 xvgs_drive vgs_pg vgs_x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ low gm sets the loop bandwidth
-* about 400 kohm in eight bars of 49.75 um, vgs/r of 1.7 uA
-xvgs_r1 vgs_y vgs_r1 vss sky130_fd_pr__res_high_po w=0.35 l=49.75
-xvgs_r2 vgs_r1 vgs_r2 vss sky130_fd_pr__res_high_po w=0.35 l=49.75
-xvgs_r3 vgs_r2 vgs_r3 vss sky130_fd_pr__res_high_po w=0.35 l=49.75
-xvgs_r4 vgs_r3 vgs_r4 vss sky130_fd_pr__res_high_po w=0.35 l=49.75
-xvgs_r5 vgs_r4 vgs_r5 vss sky130_fd_pr__res_high_po w=0.35 l=49.75
-xvgs_r6 vgs_r5 vgs_r6 vss sky130_fd_pr__res_high_po w=0.35 l=49.75
-xvgs_r7 vgs_r6 vgs_r7 vss sky130_fd_pr__res_high_po w=0.35 l=49.75
-xvgs_r8 vgs_r7 vss vss sky130_fd_pr__res_high_po w=0.35 l=49.75
+* about 560 kohm in eleven bars of 50 um, vgs/r of 1.7 uA
+xvgs_r1 vgs_y vgs_r1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvgs_r2 vgs_r1 vgs_r2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvgs_r3 vgs_r2 vgs_r3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvgs_r4 vgs_r3 vgs_r4 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvgs_r5 vgs_r4 vgs_r5 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvgs_r6 vgs_r5 vgs_r6 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvgs_r7 vgs_r6 vgs_r7 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvgs_r8 vgs_r7 vgs_r8 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvgs_r9 vgs_r8 vgs_r9 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvgs_r10 vgs_r9 vgs_r10 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvgs_r11 vgs_r10 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 * miller cap across the reference device; without it the loop rings because the mirror gate carries about 4 pF
 xvgs_cc vgs_x vgs_y sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
 
@@ -48,33 +60,36 @@ xptat_r3 ptat_r2 vss vss sky130_fd_pr__res_high_po w=0.69 l=50
 * ptat copy to an nmos sink
 * two rows, each the other turned, so the diode's fingers share the sinks' centroid
 xcopy_pout copy_g ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xcopy_dummy1 pwl_g vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ row ends, off
-xcopy_nsink1 pwl_g copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong inversion and large area, these units set the breakpoint
-xcopy_nsink2 pwl_g copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcopy_dummy1 lim vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ row ends, off
+xcopy_nsink1 lim copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong inversion and large area, these units set the breakpoint
+xcopy_nsink2 lim copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcopy_ndiode copy_g copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcopy_nsink3 pwl_g copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcopy_nsink3 lim copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcopy_dummy2 copy_g vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ row ends, off
 
-* subtraction
-* pwl_g takes 3 iptat out and ic = ivgs + iptat in, so the diode only conducts above the breakpoint
-xconst_pvgs pwl_g vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xconst_pptat pwl_g ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xpwl_pdiode pwl_g pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xpwl_hold pwl_g release vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch only
+* limiter
+* lim takes 2 ivgs in and 3 iptat out, so its diodes carry 2 max(0, ivgs - 1.5 iptat), and seven
+* half-copies of that leave iref. iref is then ivgs + 7 min(ivgs, 1.5 iptat): ptat up to the
+* breakpoint, flat above it. ivgs sits higher against iptat at ss than at ff, so the breakpoint is
+* near 85 C at ss and near 27 C at ff, and the hot current is about the same at both.
+xlim_pvgs1 lim vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xlim_pvgs2 lim vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xpunit_dummy1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ ends of the unit rows
 xpunit_dummy2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=19.6 l=4 nf=4 ad=4.263 as=4.263 pd=31.14 ps=31.14 $ ends of the output rows
-
-* release
-* pwl_g is held at vdd until ivgs/4 exceeds iptat/8, because a ptat loop that wins the start-up race would
-* otherwise see ic still rising and push iref far above its final value
-xrel_p release vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ half a unit
-xrel_n release copy_g vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter of a copy unit
-xrel_off release enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlim_dummy1 iref vss vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=12 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 $ row ends, off
+xlim_sink1 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=12 nf=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ three quarters of a copy unit, 7/8 of xout_vgs
+xlim_sink2 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=12 nf=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xlim_sink3 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=12 nf=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xlim_ndiode1 lim lim vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlim_sink4 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=12 nf=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xlim_ndiode2 lim lim vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlim_sink5 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=12 nf=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xlim_sink6 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=12 nf=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xlim_sink7 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=12 nf=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xlim_dummy2 lim vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ row ends, off
 
 * outputs
-xout_vgs iref vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=53.8 l=4 nf=12 ad=7.804 as=10.41 pd=57.28 ps=76.38 $ 3.36 units, flat part of iref
-xout_ptat iref ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=53.8 l=4 nf=12 ad=7.804 as=10.41 pd=57.28 ps=76.38
-xout_pwl iref pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=58.8 l=4 nf=12 ad=11.37 as=8.526 pd=83.04 ps=62.28 $ 3.68 units, sets the slope above the breakpoint
+xout_vgs iref vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=4 nf=24 ad=13.92 as=14.5 pd=102.96 ps=107.25 $ 6 units, less the limiter's 5.25 above the breakpoint
 xdet_vgs ibias_det vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.54 l=4 nf=3 ad=2.23 as=2.23 pd=16.545 ps=16.545 $ 0.72 units, 2 uA flat
 xdet_ptat ibias_det ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.54 l=4 nf=3 ad=2.23 as=2.23 pd=16.545 ps=16.545
 xslice_vgs islice vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 4 units, flat, for the slicer
