@@ -76,20 +76,20 @@ xlim_pvgs1 lim vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2
 xlim_pvgs2 lim vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xpunit_dummy1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ ends of the unit rows
 xpunit_dummy2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=19.6 l=4 nf=4 ad=4.263 as=4.263 pd=31.14 ps=31.14 $ ends of the output rows
-xlim_dummy1 iref vss vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=12 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 $ row ends, off
-xlim_sink1 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=12 nf=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ three quarters of a copy unit, 7/8 of xout_vgs
-xlim_sink2 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=12 nf=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-xlim_sink3 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=12 nf=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xlim_dummy1 iref vss vss vss sky130_fd_pr__nfet_01v8 w=4.72 l=12 nf=2 ad=0.6844 as=1.369 pd=5.3 ps=10.6 $ row ends, off
+xlim_sink1 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.72 l=12 nf=2 ad=0.6844 as=0.6844 pd=5.3 ps=5.3 $ 0.79 of a copy unit, the seven give 5.5/6.3 of xout_vgs
+xlim_sink2 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.72 l=12 nf=2 ad=0.6844 as=0.6844 pd=5.3 ps=5.3
+xlim_sink3 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.72 l=12 nf=2 ad=0.6844 as=0.6844 pd=5.3 ps=5.3
 xlim_ndiode1 lim lim vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlim_sink4 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=12 nf=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xlim_sink4 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.72 l=12 nf=2 ad=0.6844 as=0.6844 pd=5.3 ps=5.3
 xlim_ndiode2 lim lim vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlim_sink5 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=12 nf=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-xlim_sink6 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=12 nf=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-xlim_sink7 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=12 nf=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xlim_sink5 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.72 l=12 nf=2 ad=0.6844 as=0.6844 pd=5.3 ps=5.3
+xlim_sink6 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.72 l=12 nf=2 ad=0.6844 as=0.6844 pd=5.3 ps=5.3
+xlim_sink7 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.72 l=12 nf=2 ad=0.6844 as=0.6844 pd=5.3 ps=5.3
 xlim_dummy2 lim vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ row ends, off
 
 * outputs
-xout_vgs iref vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=4 nf=24 ad=13.92 as=14.5 pd=102.96 ps=107.25 $ 6 units, less the limiter's 5.25 above the breakpoint
+xout_vgs iref vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=100.8 l=4 nf=24 ad=14.62 as=15.23 pd=108.1 ps=112.6 $ 6.3 units, less the limiter's 5.5 above the breakpoint; ff, 85 C, 1.98 V reads about 740 ohm
 xdet_vgs ibias_det vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.54 l=4 nf=3 ad=2.23 as=2.23 pd=16.545 ps=16.545 $ 0.72 units, 2 uA flat
 xdet_ptat ibias_det ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.54 l=4 nf=3 ad=2.23 as=2.23 pd=16.545 ps=16.545
 xslice_vgs islice vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 4 units, flat, for the slicer
