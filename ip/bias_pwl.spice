@@ -68,10 +68,10 @@ xcopy_nsink3 lim copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as
 xcopy_dummy2 copy_g vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ row ends, off
 
 * limiter
-* lim takes 2 ivgs in and 3 iptat out, so its diodes carry 2 max(0, ivgs - 1.5 iptat), and seven
-* half-copies of that leave iref. iref is then ivgs + 7 min(ivgs, 1.5 iptat): ptat up to the
-* breakpoint, flat above it. ivgs sits higher against iptat at ss than at ff, so the breakpoint is
-* near 85 C at ss and near 27 C at ff, and the hot current is about the same at both.
+* lim takes 2 ivgs in and 3 iptat out, so its diodes carry 2 max(0, ivgs - 1.5 iptat), and the
+* seven sinks take 5.5 times that from iref. iref is then 0.8 ivgs + 5.5 min(ivgs, 1.5 iptat),
+* ptat up to the breakpoint and flat above it. ivgs sits higher against iptat at ss than at ff, so
+* the breakpoint lies near 85 C at ss and near 27 C at ff, and the hot current is about the same at both.
 xlim_pvgs1 lim vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xlim_pvgs2 lim vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xpunit_dummy1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ ends of the unit rows

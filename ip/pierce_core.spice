@@ -18,12 +18,14 @@ xsw_diode sdiode enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as
 xsw_out1 sout1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ about 3 mV drop at 40 uA
 xsw_out2 sout2 full_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xsw_out3 sout3 full_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xmirror_diode icore icore sdiode vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=1.45 pd=21.16 ps=10.58 $ 16:3 to each output, so iref stays near 10 uA, where amp_reg's input copies it exactly
+* the diode's third finger stands in one row beside an off finger, because a finger under 5 um falls in another model bin
+xmirror_diode icore icore sdiode vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.175 pd=15.87 ps=15.87 $ 16:3 to each output, so iref stays near 10 uA, where amp_reg's input copies it exactly
 xmirror_out1 xout icore sout1 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ 4x diode, 40 uA a unit
 xmirror_out2 xout icore sout2 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=11.6 pd=84.64 ps=84.64
 xmirror_out3 xout icore sout3 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=11.6 pd=84.64 ps=84.64
 xmirror_dummy_xout xout vdd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=8.7 pd=42.32 ps=63.48 $ row ends and beside the diode, held off
 xmirror_dummy_icore icore vdd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xmirror_dummy_diode icore vdd sdiode vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmirror_off icore en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ parks the mirror gate at vdd when disabled
 
 * gain stage, three equal units interdigitated with a dummy finger at each end

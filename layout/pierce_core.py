@@ -137,11 +137,14 @@ def draw_nmos(cell):
     return {"m1": m1, "switches": switches, "ring": ring}
 
 
-def mirror_row(cell, y, pattern, active):
-    """One mirror row: dummy, twelve output fingers, dummy pair, diode pair,
-    dummy pair, twelve output fingers, dummy. Returns devices, strips, nets."""
+def mirror_row(cell, y, pattern, active, diode):
+    """One mirror row: dummy, twelve output fingers, dummy pair, diode pair
+    (or one diode finger and an off one), dummy pair, twelve output fingers,
+    dummy. Returns devices, strips, nets."""
     dummy = "bottom" if active == "top" else "top"
-    groups = [(1, dummy), (12, active), (2, dummy), (2, active), (2, dummy), (12, active), (1, dummy)]
+    # the off finger shares the next dummies' gate bar, whose nitride cut would otherwise crowd its own
+    right = [(2, active), (2, dummy)] if diode == 2 else [(1, active), (3, dummy)]
+    groups = [(1, dummy), (12, active), (2, dummy)] + right + [(12, active), (1, dummy)]
     devices, strips = finger_row(cell, "p", ROW_X, y, 0.5, groups)
     left, right = pattern
     nets = ["vdd"]
@@ -161,8 +164,9 @@ def draw_pmos(cell):
     tap_ring(cell, "n", *ring)
     cell.box(NWELL, ring[0] - RING - 0.18, ring[1] - RING - 0.18, ring[2] + RING + 0.18, ring[3] + RING + 0.18)
 
-    row1, strips1, nets1 = mirror_row(cell, row1_y, MIRROR_ROWS[0], "top")
-    row2, strips2, nets2 = mirror_row(cell, row2_y, MIRROR_ROWS[1], "bottom")
+    # the diode has three fingers of the outputs' width, two in the lower row
+    row1, strips1, nets1 = mirror_row(cell, row1_y, MIRROR_ROWS[0], "top", 2)
+    row2, strips2, nets2 = mirror_row(cell, row2_y, MIRROR_ROWS[1], "bottom", 1)
 
     # switches, diode first, then the three outputs
     switches = {}
