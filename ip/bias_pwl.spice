@@ -69,30 +69,29 @@ xcopy_dummy2 copy_g vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as
 
 * limiter
 * lim takes 2 ivgs in and 3 iptat out, so its diodes carry 2 max(0, ivgs - 1.5 iptat), and the
-* seven sinks take 5.5 times that from iref. iref is then 0.8 ivgs + 5.5 min(ivgs, 1.5 iptat),
+* sinks take 5.5 times that from iref. iref is then 0.8 ivgs + 5.5 min(ivgs, 1.5 iptat),
 * ptat up to the breakpoint and flat above it. ivgs sits higher against iptat at ss than at ff, so
 * the breakpoint lies near 85 C at ss and near 27 C at ff, and the hot current is about the same at both.
 xlim_pvgs1 lim vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xlim_pvgs2 lim vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xpunit_dummy1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ ends of the unit rows
-xpunit_dummy2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=19.6 l=4 nf=4 ad=4.263 as=4.263 pd=31.14 ps=31.14 $ ends of the output rows
-xlim_dummy1 iref vss vss vss sky130_fd_pr__nfet_01v8 w=4.72 l=12 nf=2 ad=0.6844 as=1.369 pd=5.3 ps=10.6 $ row ends, off
-xlim_sink1 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.72 l=12 nf=2 ad=0.6844 as=0.6844 pd=5.3 ps=5.3 $ 0.79 of a copy unit, the seven give 5.5/6.3 of xout_vgs
-xlim_sink2 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.72 l=12 nf=2 ad=0.6844 as=0.6844 pd=5.3 ps=5.3
-xlim_sink3 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.72 l=12 nf=2 ad=0.6844 as=0.6844 pd=5.3 ps=5.3
-xlim_ndiode1 lim lim vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlim_sink4 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.72 l=12 nf=2 ad=0.6844 as=0.6844 pd=5.3 ps=5.3
-xlim_ndiode2 lim lim vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlim_sink5 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.72 l=12 nf=2 ad=0.6844 as=0.6844 pd=5.3 ps=5.3
-xlim_sink6 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.72 l=12 nf=2 ad=0.6844 as=0.6844 pd=5.3 ps=5.3
-xlim_sink7 iref lim vss vss sky130_fd_pr__nfet_01v8 w=4.72 l=12 nf=2 ad=0.6844 as=0.6844 pd=5.3 ps=5.3
-xlim_dummy2 lim vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ row ends, off
+xpunit_dummy2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ ends of the output rows
+xlim_dummy1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=12 ad=0.3988 as=0.7975 pd=3.04 ps=6.08 $ row ends, off
+xlim_dummy2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=12 ad=0.3988 as=0.7975 pd=3.04 ps=6.08
+xlim_dummy3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xlim_dummy4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+* two rows, each the other turned; the diode has one finger of 3 um in each, the sinks three of 2.75 um
+xlim_ndiode1 lim lim vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58 $ width of a copy finger, 2 max(0, ivgs - 1.5 iptat) at about 0.5 V
+xlim_ndiode2 lim lim vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xlim_sink1 iref lim vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=12 nf=2 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 $ 16.5 um against the diodes' 6, so 5.5/6.3 of xout_vgs; a finger of 2.75 um copies 0.8% low
+xlim_sink2 iref lim vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=12 nf=2 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
+xlim_sink3 iref lim vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=12 nf=2 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
 
 * outputs
 xout_vgs iref vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=100.8 l=4 nf=24 ad=14.62 as=15.23 pd=108.1 ps=112.6 $ 6.3 units, less the limiter's 5.5 above the breakpoint; ff, 85 C, 1.98 V reads about 740 ohm
 xdet_vgs ibias_det vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.54 l=4 nf=3 ad=2.23 as=2.23 pd=16.545 ps=16.545 $ 0.72 units, 2 uA flat
 xdet_ptat ibias_det ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.54 l=4 nf=3 ad=2.23 as=2.23 pd=16.545 ps=16.545
-xslice_vgs islice vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 4 units, flat, for the slicer
+xslice_vgs islice vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 4 units of ivgs, 6.4 to 7.2 uA at ss and 6.8 to 7.8 uA at ff
 
 * vgs start-up
 xvgs_su_pull1 vgs_su_mid1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.0725 as=0.145 pd=0.79 ps=1.58 $ three in series, 0.2 uA bleed

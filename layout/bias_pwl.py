@@ -11,33 +11,31 @@ DEVICES = {
     "ptat_pdiode": ("ptat_pg", "ptat_pg", "vdd", 4),
     "ptat_pout": ("ptat_g", "ptat_pg", "vdd", 4),
     "copy_pout": ("copy_g", "ptat_pg", "vdd", 4),
-    "const_pvgs": ("pwl_g", "vgs_pg", "vdd", 4),
-    "const_pptat": ("pwl_g", "ptat_pg", "vdd", 4),
-    "pwl_pdiode": ("pwl_g", "pwl_g", "vdd", 4),
+    "lim_pvgs": ("lim", "vgs_pg", "vdd", 4),
     "out_vgs": ("iref", "vgs_pg", "vdd", 4),
-    "out_ptat": ("iref", "ptat_pg", "vdd", 4),
-    "out_pwl": ("iref", "pwl_g", "vdd", 4),
+    "slice_vgs": ("islice", "vgs_pg", "vdd", 4),
     "det_vgs": ("ibias_det", "vgs_pg", "vdd", 4),
     "det_ptat": ("ibias_det", "ptat_pg", "vdd", 4),
     "punit_dummy": (None, "vdd", None, 4),
-    # pmos start-up, release and switches
+    # pmos start-up and switches
     "vgs_su_pull1": ("vgs_su_mid1", "enb", "vdd", 20),
     "vgs_su_pull2": ("vgs_su_mid2", "enb", "vgs_su_mid1", 20),
     "vgs_su_pull3": ("vgs_su", "enb", "vgs_su_mid2", 20),
     "ptat_su_pull": ("ptat_su", "vgs_pg", "vdd", 8),
-    "rel_p": ("release", "vgs_pg", "vdd", 4),
-    "pwl_hold": ("pwl_g", "release", "vdd", 0.5),
     "vgs_off_p": ("vgs_pg", "en", "vdd", 0.5),
     "ptat_off_p": ("ptat_pg", "en", "vdd", 0.5),
     "inv_en_p": ("enb", "en", "vdd", 0.15),
-    # ratio pair and copy mirror
+    # ratio pair, copy mirror and limiter
     "ptat_unit": ("ptat_g", "ptat_g", "vss", 4),
     "ptat_ratio": ("ptat_pg", "ptat_g", "ptat_s", 4),
     "ptat_dummy": (None, "vss", None, 4),
     "copy_ndiode": ("copy_g", "copy_g", "vss", 12),
-    "copy_nsink": ("pwl_g", "copy_g", "vss", 12),
+    "copy_nsink": ("lim", "copy_g", "vss", 12),
     "copy_dummy": (None, "vss", None, 12),
-    # nmos start-up, release, reference and switches
+    "lim_ndiode": ("lim", "lim", "vss", 12),
+    "lim_sink": ("iref", "lim", "vss", 12),
+    "lim_dummy": (None, "vss", None, 12),
+    # nmos start-up, reference and switches
     "vgs_su_sense": ("vgs_su", "vgs_y", "vss", 1),
     "vgs_su_off": ("vgs_su", "enb", "vss", 0.5),
     "vgs_su_kick": ("vgs_pg", "vgs_su", "vss", 20),
@@ -46,11 +44,16 @@ DEVICES = {
     "ptat_su_kick": ("ptat_pg", "ptat_su", "ptat_su_lim", 1),
     "ptat_su_off": ("ptat_su", "enb", "vss", 0.5),
     "ptat_su_sense": ("ptat_su", "ptat_g", "vss", 1),
-    "rel_off": ("release", "enb", "vss", 0.5),
-    "rel_n": ("release", "copy_g", "vss", 12),
     "inv_en_n": ("enb", "en", "vss", 0.15),
     "vgs_drive": ("vgs_pg", "vgs_x", "vss", 8),
-    "vgs_ref": ("vgs_x", "vgs_y", "vss", 2),
+    "vgs_ref1": ("vgs_x", "vgs_y", "vgs_st1", 0.15),
+    "vgs_ref2": ("vgs_st1", "vgs_y", "vgs_st2", 0.15),
+    "vgs_ref3": ("vgs_st2", "vgs_y", "vgs_st3", 0.15),
+    "vgs_ref4": ("vgs_st3", "vgs_y", "vgs_st4", 0.15),
+    "vgs_ref5": ("vgs_st4", "vgs_y", "vgs_st5", 0.15),
+    "vgs_ref6": ("vgs_st5", "vgs_y", "vgs_st6", 0.15),
+    "vgs_ref7": ("vgs_st6", "vgs_y", "vgs_st7", 0.15),
+    "vgs_ref8": ("vgs_st7", "vgs_y", "vss", 0.15),
     "vgs_off_x": ("vgs_x", "enb", "vss", 0.5),
     "vgs_off_y": ("vgs_y", "enb", "vss", 0.5),
     "ptat_off_n": ("ptat_g", "enb", "vss", 0.5),
@@ -281,19 +284,18 @@ class Channel:
 # Keep every pmos finger of the array at 3 to 5 um, one model bin: a finger
 # of 5.77 um put ibias_det 10% low.
 UNIT_ROW = ["vgs_pres", "ptat_pout", "vgs_pload", "ptat_pdiode", "vgs_pdiode",
-            "pwl_pdiode", "const_pvgs", "copy_pout", "const_pptat"]
-OUT_VP = ["out_vgs", "out_ptat", "out_ptat", "out_vgs", "out_vgs", "out_ptat"]
-OUT_W = {"pwl": 4.9, "vp": 4.485, "det": 3.845}   # 12 x 4.9, 12 x 4.485 and 3 x 3.845 um
+            "lim_pvgs", "copy_pout", "lim_pvgs"]
+OUT_W = {"slice": 4.0, "vgs": 4.2, "det": 3.845}   # 16 x 4, 24 x 4.2 and 3 x 3.845 um
 
 U_Y0 = 3.2
 O_Y0 = 11.0
-U_BUSES = {"vdd": 2.275, "vgs_pg": 1.625, "ptat_pg": 0.975, "pwl_g": 0.325,
+U_BUSES = {"vdd": 2.275, "vgs_pg": 1.625, "ptat_pg": 0.975, "lim": 0.325,
            "vgs_x": -0.325, "vgs_y": -0.975, "ptat_g": -1.625, "copy_g": -2.275}
-GATE_BUSES = {"vgs_pg": 8.45, "ptat_pg": 9.1, "pwl_g": 9.75}
-OUT_BUSES = {"iref": 17.45, "ibias_det": 18.1}
-RING_X, RING_Y = 51.3, 18.8     # inner edges of the n-tap ring
-GATE_JUMPERS = {"vgs_pg": 42.6, "ptat_pg": 43.6, "pwl_g": 44.6}
-STRAPS = {"iref": -RING_X - 2.1, "ibias_det": -RING_X - 3.3}
+GATE_BUSES = {"vgs_pg": 8.45, "ptat_pg": 9.1}
+OUT_BUSES = {"iref": 16.7, "ibias_det": 17.35, "islice": 18.0}
+RING_X, RING_Y = 55.6, 18.8     # inner edges of the n-tap ring
+GATE_JUMPERS = {"vgs_pg": 42.6, "ptat_pg": 43.6}
+STRAPS = {"iref": -RING_X - 2.1, "ibias_det": -RING_X - 3.3, "islice": -RING_X - 4.5}
 
 
 def alternate(outer, inner, count):
@@ -313,11 +315,11 @@ def unit_row(frame):
 
 def output_row(frame, det):
     islands = [
-        ("pwl", ["punit_dummy"] + ["out_pwl"] * 3, ["vdd"] + alternate("vdd", "iref", 3)),
-        ("vp", OUT_VP, alternate("vdd", "iref", 6)),
+        ("slice", ["punit_dummy"] + ["slice_vgs"] * 4, ["vdd"] + alternate("vdd", "islice", 4)),
+        ("vgs", ["out_vgs"] * 6, alternate("vdd", "iref", 6)),
         ("det", [det[0], det[1], det[0]], alternate("vdd", "ibias_det", 3)),
-        ("vp", OUT_VP[::-1], alternate("vdd", "iref", 6)),
-        ("pwl", ["out_pwl"] * 3 + ["punit_dummy"], alternate("iref", "vdd", 3) + ["vdd"]),
+        ("vgs", ["out_vgs"] * 6, alternate("vdd", "iref", 6)),
+        ("slice", ["slice_vgs"] * 4 + ["punit_dummy"], alternate("vdd", "islice", 4) + ["vdd"]),
     ]
     gap = 0.34
     total = sum(len(f) * (4 + CUT) + CUT for _, f, _ in islands) + gap * (len(islands) - 1)
@@ -376,8 +378,8 @@ def pmos_array(sheet):
         segment(sheet, net, -y, -RING_X + 1, RING_X - 1)
         riser(sheet, GATE_JUMPERS[net], [y, U_BUSES[net], -y])
     for net, y in OUT_BUSES.items():
-        segment(sheet, net, y, STRAPS["ibias_det"] - 0.3, RING_X - 1)
-        segment(sheet, net, -y, STRAPS["ibias_det"] - 0.3, RING_X - 1)
+        segment(sheet, net, y, STRAPS[net] - 0.3, RING_X - 1)
+        segment(sheet, net, -y, STRAPS[net] - 0.3, RING_X - 1)
         sheet.box(M3, STRAPS[net] - 0.4, -y - 0.6, STRAPS[net] + 0.4, y + 0.6)
         for end in (y, -y):
             via_point(sheet, STRAPS[net], end, M2, M3)
@@ -395,7 +397,7 @@ def pmos_array(sheet):
 # start-up row
 # The pmos start-up devices sit in the well under the array with their gate
 # bars facing down, the nmos ones right below with their bars facing up, so
-# vgs_su, ptat_su and release close on short leads through one channel.
+# vgs_su and ptat_su close on short leads through one channel.
 MP_Y0 = -25.0           # bottom of the pmos start-up diffusions
 NM_TOP = -30.6          # top of the nmos start-up diffusions
 START = -26.2           # first track of the start-up channel
@@ -417,14 +419,12 @@ def startup_rows(sheet):
             island = Island(frame, "n", x, NM_TOP, width, fingers, columns, gate="top", top=True)
         return island
 
-    # pmos: the series pull-up, the ptat pull-up, the release source, the
-    # hold switch, the disable clamps and the enable inverter
+    # pmos: the series pull-up, the ptat pull-up, the disable clamps and the
+    # enable inverter
     pull = place("p", -48.2, 0.5, ["vgs_su_pull3", "vgs_su_pull2", "vgs_su_pull1"],
                  ["vgs_su", "vgs_su_mid2", "vgs_su_mid1", "vdd"])
     pull.join(0, 2)
     ptat_pull = place("p", 13.46, 0.5, ["ptat_su_pull"], ["vdd", "ptat_su"])
-    rel_p = place("p", 23.2, 4.0, ["rel_p", "rel_p"], ["release", "vdd", "release"])
-    hold = place("p", 32.6, 0.5, ["pwl_hold"], ["vdd", "pwl_g"])
     clamps_p = place("p", 41.0, 0.5, ["vgs_off_p", "ptat_off_p"], ["vgs_pg", "vdd", "ptat_pg"])
     inv_p = place("p", 38.0, 1.0, ["inv_en_p"], ["vdd", "enb"])
 
@@ -438,22 +438,22 @@ def startup_rows(sheet):
             (0.5, ["ptat_su_limit2", "ptat_su_limit1", "ptat_su_kick"], ["vss", "ptat_su_lim2", "ptat_su_lim", "ptat_pg"], None),
             (0.5, ["ptat_su_off"], ["ptat_su", "vss"], None),
             (4.0, ["ptat_su_sense"], ["vss", "ptat_su"], None),
-            (1.5, ["rel_n"], ["vss", "release"], None),
-            (0.5, ["rel_off"], ["release", "vss"], None),
             (0.5, ["inv_en_n"], ["vss", "enb"], inv_p.x0),
             (0.5, ["vgs_drive"], ["vgs_pg", "vss"], None),
-            (2.0, ["vgs_ref"], ["vgs_x", "vss"], None)):
+            (0.42, [f"vgs_ref{k}" for k in range(1, 9)],
+             ["vgs_x"] + [f"vgs_st{k}" for k in range(1, 8)] + ["vss"], None)):
         island = place("n", at if at is not None else x, width, fingers, columns)
         nmos.append(island)
         x = island.x1 + gap
-    sense_v, kick_v, limit, off_p, sense_p, rel_n, rel_off, inv_n, drive, ref = nmos
+    sense_v, kick_v, limit, off_p, sense_p, inv_n, drive, ref = nmos
     limit.join(0, 1)
+    ref.join(0, 7)
     clamps_p.join(0, 1)
-    implant(frame, "p", [pull, ptat_pull, rel_p, hold, clamps_p, inv_p])
+    implant(frame, "p", [pull, ptat_pull, clamps_p, inv_p])
     implant(frame, "n", nmos)
 
     # supplies
-    for island in (pull, ptat_pull, rel_p, hold, clamps_p, inv_p):
+    for island in (pull, ptat_pull, clamps_p, inv_p):
         for k, net in enumerate(island.columns):
             if net == "vdd":
                 island.exit(k, strip, via=False)
@@ -463,8 +463,8 @@ def startup_rows(sheet):
                 island.exit(k, tap, via=False)
 
     # tracks, top to bottom:
-    # 0 vgs_su, ptat_su, release   1 enb   2 vgs_pg
-    # 3 vgs_y, vgs_x, ptat_g, copy_g, vgs_x   4 ptat_pg, vgs_y   5 pwl_g, en
+    # 0 vgs_su, ptat_su   1 enb   2 vgs_pg
+    # 3 vgs_y, vgs_x, ptat_g, vgs_x   4 ptat_pg, vgs_y   5 en
     channel.column(pull, 0, 0)
     channel.column(sense_v, 1, 0)
     channel.column(kick_v, 0, 0)
@@ -473,37 +473,28 @@ def startup_rows(sheet):
     channel.column(off_p, 0, 0)
     channel.column(sense_p, 1, 0)
     channel.column(ptat_pull, 1, 0)
-    channel.column(rel_p, 0, 0)
-    channel.column(rel_p, 2, 0)
-    channel.column(rel_off, 0, 0)
-    channel.column(rel_n, 1, 0)
-    channel.bar(hold, 0, 0)
 
     channel.bar(pull, 0, 1, -40.0)
     channel.bar(kick_v, 0, 1)
     channel.bar(off_p, 0, 1)
-    channel.bar(rel_off, 0, 1)
     channel.column(inv_p, 1, 1)
     channel.column(inv_n, 1, 1)
 
     channel.column(kick_v, 2, 2)
     channel.bar(ptat_pull, 0, 2, 14.5)
-    channel.bar(rel_p, 0, 2, 24.0)
     channel.column(clamps_p, 0, 2)
     channel.column(drive, 0, 2)
 
     channel.bar(sense_v, 0, 3)
     channel.bar(limit, 0, 3)
     channel.bar(sense_p, 0, 3)
-    channel.bar(rel_n, 0, 3)
     channel.bar(drive, 0, 3, part=1)
     channel.column(ref, 0, 3, part=1)
 
     channel.column(limit, 3, 4)
     channel.column(clamps_p, 2, 4)
-    channel.bar(ref, 0, 4, part=1)
+    channel.bar(ref, 0, 4, (ref.bars[0][0][0] + ref.bars[-1][0][2]) / 2 + 0.5, part=1)
 
-    channel.column(hold, 1, 5)
     channel.bar(clamps_p, 0, 5)
     channel.bar(inv_p, 0, 5, inv_p.x0 - 0.3)
     channel.bar(inv_n, 0, 5, inv_p.x0 - 0.3)
@@ -511,7 +502,7 @@ def startup_rows(sheet):
     # nets from the array's channel
     for net, x, track, part in (("vgs_y", -47.5, 3, 0), ("vgs_x", -10.0, 3, 0), ("vgs_pg", 5.0, 2, 0),
                                 ("ptat_g", 20.1, 3, 0), ("copy_g", COPY_RISERS["copy_g"], 3, 0), ("ptat_pg", 25.0, 4, 0),
-                                ("pwl_g", 32.3, 5, 0), ("vgs_x", 40.0, 3, 1), ("vgs_y", 47.0, 4, 1)):
+                                ("vgs_x", 40.0, 3, 1), ("vgs_y", 47.0, 4, 1)):
         riser(sheet, x, [U_BUSES[net], channel.y(track)])
         channel.add(net, track, x, part)
     channel.add("en", 5, RING_X)
@@ -571,8 +562,8 @@ COPY_X0 = LEFT + 1.3
 COPY_X1 = COPY_X0 + 6 * 12.29 + CUT
 COPY_Y1 = -50.1                 # top of the upper row
 COPY_CENTRE = ((COPY_X0 + COPY_X1) / 2, -54.2)
-COPY_RISERS = {"pwl_g": COPY_X1 - 1.4, "copy_g": COPY_X1 - 0.6}
-COPY_TRACKS = {"pwl_g": -48.85, "copy_g": -49.5}
+COPY_RISERS = {"lim": COPY_X1 - 1.4, "copy_g": COPY_X1 - 0.6}
+COPY_TRACKS = {"lim": -48.85, "copy_g": -49.5}
 COPY_SIDE = 38.17               # tap strips this far either side of the centre
 
 
@@ -581,7 +572,7 @@ def copy_rows(sheet):
     for frame in (Frame(sheet), Frame(sheet, COPY_CENTRE)):
         row = Island(frame, "n", COPY_X0, COPY_Y1, 3.0,
                      ["copy_dummy", "copy_nsink", "copy_nsink", "copy_nsink", "copy_ndiode", "copy_dummy"],
-                     ["vss", "pwl_g", "vss", "pwl_g", "vss", "copy_g", "vss"], gate="bottom", top=True)
+                     ["vss", "lim", "vss", "lim", "vss", "copy_g", "vss"], gate="bottom", top=True)
         row.join(1, 2)
         row.tie(1, cy)
         row.tie_side(0, cx - COPY_SIDE)
@@ -595,7 +586,7 @@ def copy_rows(sheet):
     for net, y in COPY_TRACKS.items():
         segment(sheet, net, y, COPY_X0, COPY_X1)
         segment(sheet, net, 2 * cy - y, COPY_X0, COPY_X1)
-    riser(sheet, COPY_RISERS["pwl_g"], [U_BUSES["pwl_g"], COPY_TRACKS["pwl_g"], 2 * cy - COPY_TRACKS["pwl_g"]])
+    riser(sheet, COPY_RISERS["lim"], [U_BUSES["lim"], COPY_TRACKS["lim"], 2 * cy - COPY_TRACKS["lim"]])
     riser(sheet, COPY_RISERS["copy_g"], [START - 3 * TRACK, COPY_TRACKS["copy_g"], cy, 2 * cy - COPY_TRACKS["copy_g"]])
     for x in (cx - COPY_SIDE, cx + COPY_SIDE):
         tap_piece(sheet, x - 0.145, TAP_C, x + 0.145, TAP_B - 0.29, bottom=True, top=True)
@@ -632,11 +623,59 @@ def clamps(sheet):
         riser(sheet, x, [U_BUSES[net], CLAMP_TRACKS[net]])
 
 
+# limiter
+# Under the copy mirror, two rows about a centre in the same way: three sink
+# fingers of 2.75 um and the diode finger of 3 um, each row with a dummy at
+# either end, so the diode and the sinks share a centroid.
+LIM_TAP = TAP_C - 0.29                  # bottom of the p-tap shared with the copy mirror
+LIM_TRACKS = {"iref": LIM_TAP - 0.95, "lim": LIM_TAP - 1.6}
+LIM_Y1 = LIM_TAP - 2.2                  # top of the upper row
+LIM_X0 = COPY_X0
+LIM_GAP = 0.34
+LIM_X1 = LIM_X0 + 4 * 12.29 + CUT + LIM_GAP + 2 * 12.29 + CUT
+LIM_CENTRE = ((LIM_X0 + LIM_X1) / 2, LIM_Y1 - 4.1)
+LIM_SIDE = (LIM_X1 - LIM_X0) / 2 + 1.18
+TAP_D = 2 * LIM_CENTRE[1] - LIM_TAP     # top of the bottom p-tap
+
+
+def lim_rows(sheet):
+    cx, cy = LIM_CENTRE
+    for frame in (Frame(sheet), Frame(sheet, LIM_CENTRE)):
+        sinks = Island(frame, "n", LIM_X0, LIM_Y1, 2.75, ["lim_dummy", "lim_sink", "lim_sink", "lim_sink"],
+                       ["vss", "vss", "iref", "vss", "iref"], gate="bottom", top=True)
+        diode = Island(frame, "n", sinks.x1 + LIM_GAP, LIM_Y1, 3.0, ["lim_ndiode", "lim_dummy"],
+                       ["lim", "vss", "vss"], gate="bottom", top=True)
+        implant(frame, "n", [sinks, diode])
+        sinks.tie(1, cy)
+        diode.tie(0, cy)
+        sinks.tie_side(0, cx - LIM_SIDE)
+        diode.tie_side(1, cx + LIM_SIDE)
+        for island in (sinks, diode):
+            for k, net in enumerate(island.columns):
+                if net == "vss":
+                    island.exit(k, LIM_TAP + 0.1, via=False)
+                else:
+                    island.exit(k, LIM_TRACKS[net])
+    segment(sheet, "lim", cy, LIM_X0, LIM_X1)
+    strap = STRAPS["iref"]
+    for net, y in LIM_TRACKS.items():
+        start = strap - 0.3 if net == "iref" else LIM_X0
+        segment(sheet, net, y, start, LIM_X1)
+        segment(sheet, net, 2 * cy - y, start, LIM_X1)
+    lows = [LIM_TRACKS["iref"], 2 * cy - LIM_TRACKS["iref"]]
+    riser(sheet, strap, [-OUT_BUSES["iref"]] + lows)
+    riser(sheet, COPY_RISERS["lim"], [2 * COPY_CENTRE[1] - COPY_TRACKS["lim"], LIM_TRACKS["lim"], cy,
+                                      2 * cy - LIM_TRACKS["lim"]])
+    for x in (cx - LIM_SIDE, cx + LIM_SIDE):
+        tap_piece(sheet, x - 0.145, TAP_D, x + 0.145, LIM_TAP, bottom=True, top=True)
+    tap_piece(sheet, LEFT, TAP_D - 0.29, RES_TAP_X[1] + 0.29, TAP_D)
+
+
 # resistors
-# Bars of 50 um (ptat_r, three) and 49.75 um (vgs_r, eight) side by side, joined
+# Bars of 50 um (ptat_r, three, and vgs_r, eleven) side by side, joined
 # alternately at the bottom and the top. The top of the array lies under the
 # capacitor's bottom plate, which is vgs_y.
-RES_X = [RING_X + 5.0 + 2.2 * k for k in range(11)]
+RES_X = [RING_X + 5.0 + 2.2 * k for k in range(14)]
 RES_TAP_X = (RES_X[0] - 2.19, RES_X[-1] + 1.6)     # left edges of the side p-taps
 RES_BOTTOM = -57.4
 RES_TAP_TOP = -4.0
@@ -646,7 +685,7 @@ MIM_X, MIM_Y = RING_X + 4.2, -13.4
 
 def resistors(sheet):
     bars = [Resistor(sheet, x, RES_BOTTOM, 0.69, 50.0) for x in RES_X[:3]]
-    bars += [Resistor(sheet, x, RES_BOTTOM, 0.35, 49.75) for x in RES_X[3:]]
+    bars += [Resistor(sheet, x, RES_BOTTOM, 0.35, 50.0) for x in RES_X[3:]]
     for group, end in ((bars[:3], 1), (bars[3:], 0)):
         for a, b in zip(group, group[1:]):
             wire(sheet, M1, [a.ends[end], b.ends[end]], 0.3)
@@ -661,9 +700,10 @@ def resistors(sheet):
     via_point(sheet, x, y, M1, M2)
     bend = MIM_X - 0.8
     wire(sheet, M2, [(x, y), (x, RES_VGS_Y), (bend, RES_VGS_Y), (bend, U_BUSES["vgs_y"])], 0.4)
-    for bar in (bars[2], bars[-1]):
-        x, y = bar.ends[1]
-        wire(sheet, M1, [(x, y), (x, RES_TAP_TOP - 0.1)], 0.3)
+    x, y = bars[2].ends[1]
+    wire(sheet, M1, [(x, y), (x, RES_TAP_TOP - 0.1)], 0.3)
+    x, y = bars[-1].ends[0]
+    wire(sheet, M1, [(x, y), (x, TAP_C - 0.1)], 0.3)
 
     left, right = RES_TAP_X
     tap_piece(sheet, left, TAP_C, left + 0.29, RES_TAP_TOP - 0.29, bottom=True, top=True)
@@ -693,6 +733,7 @@ def draw(layout):
     startup_rows(sheet)
     ptat_row(sheet)
     copy_rows(sheet)
+    lim_rows(sheet)
     clamps(sheet)
     resistors(sheet)
     capacitor(sheet)
