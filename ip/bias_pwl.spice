@@ -60,38 +60,52 @@ xptat_r3 ptat_r2 vss vss sky130_fd_pr__res_high_po w=0.69 l=50
 * ptat copy to an nmos sink
 * two rows, each the other turned, so the diode's fingers share the sinks' centroid
 xcopy_pout copy_g ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xcopy_dummy1 lim vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ row ends, off
-xcopy_nsink1 lim copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong inversion and large area, these units set the breakpoint
-xcopy_nsink2 lim copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcopy_dummy1 pwl_g vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ row ends, off
+xcopy_nsink1 pwl_g copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong inversion and large area, these units set the breakpoint
+xcopy_nsink2 pwl_g copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcopy_ndiode copy_g copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcopy_nsink3 lim copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcopy_nsink3 pwl_g copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcopy_dummy2 copy_g vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ row ends, off
 
-* limiter
-* lim takes 2 ivgs in and 3 iptat out, so its diodes carry 2 max(0, ivgs - 1.5 iptat), and the
-* sinks take 5.5 times that from iref. iref is then 0.8 ivgs + 5.5 min(ivgs, 1.5 iptat),
-* ptat up to the breakpoint and flat above it. ivgs sits higher against iptat at ss than at ff, so
-* the breakpoint lies near 85 C at ss and near 27 C at ff, and the hot current is about the same at both.
-xlim_pvgs1 lim vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xlim_pvgs2 lim vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* subtraction
+* pwl_g takes 3 iptat out and ic = ivgs + iptat in, so the diode only conducts above the breakpoint
+xconst_pvgs pwl_g vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xconst_pptat pwl_g ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xpwl_pdiode pwl_g pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xpwl_hold pwl_g release vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch only
 xpunit_dummy1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ ends of the unit rows
-xpunit_dummy2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ ends of the output rows
-xlim_dummy1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=12 ad=0.3988 as=0.7975 pd=3.04 ps=6.08 $ row ends, off
-xlim_dummy2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=12 ad=0.3988 as=0.7975 pd=3.04 ps=6.08
-xlim_dummy3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xlim_dummy4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-* two rows, each the other turned; the diode has one finger of 3 um in each, the sinks three of 2.75 um
-xlim_ndiode1 lim lim vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58 $ width of a copy finger, 2 max(0, ivgs - 1.5 iptat) at about 0.5 V
-xlim_ndiode2 lim lim vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xlim_sink1 iref lim vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=12 nf=2 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 $ 16.5 um against the diodes' 6, so 5.5/6.3 of xout_vgs; a finger of 2.75 um copies 0.8% low
-xlim_sink2 iref lim vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=12 nf=2 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
-xlim_sink3 iref lim vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=12 nf=2 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
+xpunit_dummy2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=19.6 l=4 nf=4 ad=4.263 as=4.263 pd=31.14 ps=31.14 $ ends of the output rows
+
+* release
+* pwl_g is held at vdd until ivgs/4 exceeds iptat/8, because a ptat loop that wins the start-up race would
+* otherwise see ic still rising and push iref far above its final value
+xrel_p release vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ half a unit
+xrel_n release copy_g vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter of a copy unit
+xrel_off release enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * outputs
-xout_vgs iref vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=100.8 l=4 nf=24 ad=14.62 as=15.23 pd=108.1 ps=112.6 $ 6.3 units, less the limiter's 5.5 above the breakpoint; ff, 85 C, 1.98 V reads about 740 ohm
+xout_vgs iref vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=40.32 l=4 nf=10 ad=5.85 as=7.02 pd=44.2 ps=53.0 $ 2.52 units; ff, 85 C, 1.98 V reads about 750 ohm before extraction
+xout_ptat iref ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=46.08 l=4 nf=12 ad=6.68 as=7.79 pd=50.4 ps=58.8 $ 2.88 units
+xout_pwl iref pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=92.16 l=4 nf=24 ad=13.36 as=13.92 pd=99.3 ps=103.5 $ 5.76 units, steep above the breakpoint, so the cap below holds the hot current at ff
 xdet_vgs ibias_det vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.54 l=4 nf=3 ad=2.23 as=2.23 pd=16.545 ps=16.545 $ 0.72 units, 2 uA flat
 xdet_ptat ibias_det ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.54 l=4 nf=3 ad=2.23 as=2.23 pd=16.545 ps=16.545
 xslice_vgs islice vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 4 units of ivgs, 6.4 to 7.2 uA at ss and 6.8 to 7.8 uA at ff
+
+* cap on the total
+* cap takes a third of the ptat and pwl shares in and 1.25 ivgs out, and 2.88 times its excess
+* leaves iref, so iref is at most about 6.1 ivgs. ivgs comes from the short reference and is nearly
+* the same at ss and ff, while the ptat and pwl shares follow 1/r, so the cap holds the hot current
+* at ff and stays just above it at ss and tt.
+xcap_pptat cap ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xcap_ppwl1 cap pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xcap_ppwl2 cap pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xcap_pvgs vgsn vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xcap_nvgs vgsn vgsn vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a copy unit
+xcap_nsink cap vgsn vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=12 nf=2 ad=1.088 as=1.088 pd=8.08 ps=8.08 $ 1.25 units, so the cap is 6.1 ivgs
+xcap_ndiode cap cap vss vss sky130_fd_pr__nfet_01v8 w=6.25 l=12 nf=2 ad=0.906 as=0.906 pd=6.83 ps=6.83 $ the sinks are 2.88 times this, the outputs' 0.96
+xcap_sink1 iref cap vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy units
+xcap_sink2 iref cap vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcap_sink3 iref cap vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * vgs start-up
 xvgs_su_pull1 vgs_su_mid1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.0725 as=0.145 pd=0.79 ps=1.58 $ three in series, 0.2 uA bleed
