@@ -99,9 +99,7 @@ xslice_vgs islice vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 nf=16 ad=9.28 
 xcap_pptat cap ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xcap_ppwl1 cap pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xcap_ppwl2 cap pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xcap_pvgs vgsn vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xcap_nvgs vgsn vgsn vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a copy unit
-xcap_nsink cap vgsn vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=12 nf=2 ad=1.088 as=1.088 pd=8.08 ps=8.08 $ 1.25 units, so the cap is 6.1 ivgs
+xcap_nsink cap vgs_x vss vss sky130_fd_pr__nfet_01v8 w=0.625 l=8 ad=0.181 as=0.181 pd=1.83 ps=1.83 $ 1.25 times xvgs_drive, which carries ivgs, so the cap is about 6.1 ivgs
 xcap_ndiode cap cap vss vss sky130_fd_pr__nfet_01v8 w=6.25 l=12 nf=2 ad=0.906 as=0.906 pd=6.83 ps=6.83 $ the sinks are 2.88 times this, the outputs' 0.96
 xcap_sink1 iref cap vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy units
 xcap_sink2 iref cap vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
