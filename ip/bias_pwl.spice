@@ -87,8 +87,8 @@ xrel_off release enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.1
 xout_vgs iref vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=40.32 l=4 nf=10 ad=5.85 as=7.02 pd=44.2 ps=53.0 $ 2.52 units; ff, 85 C, 1.98 V reads about 750 ohm before extraction
 xout_ptat iref ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=46.08 l=4 nf=12 ad=6.68 as=7.79 pd=50.4 ps=58.8 $ 2.88 units
 xout_pwl iref pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=92.16 l=4 nf=24 ad=13.36 as=13.92 pd=99.3 ps=103.5 $ 5.76 units, steep above the breakpoint, so the cap below holds the hot current at ff
-xdet_vgs ibias_det vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.54 l=4 nf=3 ad=2.23 as=2.23 pd=16.545 ps=16.545 $ 0.72 units, 2 uA flat
-xdet_ptat ibias_det ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.54 l=4 nf=3 ad=2.23 as=2.23 pd=16.545 ps=16.545
+xdet_vgs ibias_det vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.52 l=4 nf=3 ad=2.23 as=2.23 pd=16.5 ps=16.5 $ 0.72 units, 2 uA flat
+xdet_ptat ibias_det ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.52 l=4 nf=3 ad=2.23 as=2.23 pd=16.5 ps=16.5
 xslice_vgs islice vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 4 units of ivgs, 6.4 to 7.2 uA at ss and 6.8 to 7.8 uA at ff
 
 * cap on the total

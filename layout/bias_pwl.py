@@ -11,31 +11,39 @@ DEVICES = {
     "ptat_pdiode": ("ptat_pg", "ptat_pg", "vdd", 4),
     "ptat_pout": ("ptat_g", "ptat_pg", "vdd", 4),
     "copy_pout": ("copy_g", "ptat_pg", "vdd", 4),
-    "lim_pvgs": ("lim", "vgs_pg", "vdd", 4),
+    "const_pvgs": ("pwl_g", "vgs_pg", "vdd", 4),
+    "const_pptat": ("pwl_g", "ptat_pg", "vdd", 4),
+    "pwl_pdiode": ("pwl_g", "pwl_g", "vdd", 4),
+    "cap_pptat": ("cap", "ptat_pg", "vdd", 4),
+    "cap_ppwl": ("cap", "pwl_g", "vdd", 4),
     "out_vgs": ("iref", "vgs_pg", "vdd", 4),
+    "out_ptat": ("iref", "ptat_pg", "vdd", 4),
+    "out_pwl": ("iref", "pwl_g", "vdd", 4),
     "slice_vgs": ("islice", "vgs_pg", "vdd", 4),
     "det_vgs": ("ibias_det", "vgs_pg", "vdd", 4),
     "det_ptat": ("ibias_det", "ptat_pg", "vdd", 4),
     "punit_dummy": (None, "vdd", None, 4),
-    # pmos start-up and switches
+    # pmos start-up, release and switches
     "vgs_su_pull1": ("vgs_su_mid1", "enb", "vdd", 20),
     "vgs_su_pull2": ("vgs_su_mid2", "enb", "vgs_su_mid1", 20),
     "vgs_su_pull3": ("vgs_su", "enb", "vgs_su_mid2", 20),
     "ptat_su_pull": ("ptat_su", "vgs_pg", "vdd", 8),
+    "rel_p": ("release", "vgs_pg", "vdd", 4),
+    "pwl_hold": ("pwl_g", "release", "vdd", 0.5),
     "vgs_off_p": ("vgs_pg", "en", "vdd", 0.5),
     "ptat_off_p": ("ptat_pg", "en", "vdd", 0.5),
     "inv_en_p": ("enb", "en", "vdd", 0.15),
-    # ratio pair, copy mirror and limiter
+    # ratio pair, copy mirror and cap
     "ptat_unit": ("ptat_g", "ptat_g", "vss", 4),
     "ptat_ratio": ("ptat_pg", "ptat_g", "ptat_s", 4),
     "ptat_dummy": (None, "vss", None, 4),
     "copy_ndiode": ("copy_g", "copy_g", "vss", 12),
-    "copy_nsink": ("lim", "copy_g", "vss", 12),
+    "copy_nsink": ("pwl_g", "copy_g", "vss", 12),
     "copy_dummy": (None, "vss", None, 12),
-    "lim_ndiode": ("lim", "lim", "vss", 12),
-    "lim_sink": ("iref", "lim", "vss", 12),
-    "lim_dummy": (None, "vss", None, 12),
-    # nmos start-up, reference and switches
+    "cap_ndiode": ("cap", "cap", "vss", 12),
+    "cap_sink": ("iref", "cap", "vss", 12),
+    "cap_dummy": (None, "vss", None, 12),
+    # nmos start-up, release, reference and switches
     "vgs_su_sense": ("vgs_su", "vgs_y", "vss", 1),
     "vgs_su_off": ("vgs_su", "enb", "vss", 0.5),
     "vgs_su_kick": ("vgs_pg", "vgs_su", "vss", 20),
@@ -44,6 +52,9 @@ DEVICES = {
     "ptat_su_kick": ("ptat_pg", "ptat_su", "ptat_su_lim", 1),
     "ptat_su_off": ("ptat_su", "enb", "vss", 0.5),
     "ptat_su_sense": ("ptat_su", "ptat_g", "vss", 1),
+    "rel_off": ("release", "enb", "vss", 0.5),
+    "rel_n": ("release", "copy_g", "vss", 12),
+    "cap_nsink": ("cap", "vgs_x", "vss", 8),
     "inv_en_n": ("enb", "en", "vss", 0.15),
     "vgs_drive": ("vgs_pg", "vgs_x", "vss", 8),
     "vgs_ref1": ("vgs_x", "vgs_y", "vgs_st1", 0.15),
@@ -276,25 +287,31 @@ class Channel:
 
 # pmos array
 # Two unit rows (fingers of 4 um, one finger pair of every device in each row)
-# and two output rows are point-symmetric about the centre of the array at
-# (0, 0): the B rows are the A rows turned 180 degrees, so every device has
-# its centroid at the centre, where the three diodes sit. The detector copies
-# have three fingers each, so the middle island of the output rows swaps them
-# between the rows.
+# and two pairs of output rows are point-symmetric about the centre of the
+# array at (0, 0): the B rows are the A rows turned 180 degrees, so every
+# device has its centroid at the centre, where the three diodes sit. The
+# detector copies have three fingers each, so the middle island of the first
+# output rows swaps them between the rows. The first output rows face the
+# unit rows across the gate channel; the second face the first across the
+# drain channel, with their gates on the far side.
 # Keep every pmos finger of the array at 3 to 5 um, one model bin: a finger
 # of 5.77 um put ibias_det 10% low.
 UNIT_ROW = ["vgs_pres", "ptat_pout", "vgs_pload", "ptat_pdiode", "vgs_pdiode",
-            "lim_pvgs", "copy_pout", "lim_pvgs"]
-OUT_W = {"slice": 4.0, "vgs": 4.2, "det": 3.845}   # 16 x 4, 24 x 4.2 and 3 x 3.845 um
+            "pwl_pdiode", "const_pvgs", "copy_pout", "const_pptat", "cap_ppwl", "cap_pptat", "cap_ppwl"]
+SIDE = ["out_pwl", "out_pwl", "out_ptat"] * 3
+OUT_W = {"pd": 3.84, "det": 3.84, "slice": 4.0, "vgs": 4.032}   # 24, 12 and 6 x 3.84, 16 x 4, 10 x 4.032 um
 
 U_Y0 = 3.2
 O_Y0 = 11.0
-U_BUSES = {"vdd": 2.275, "vgs_pg": 1.625, "ptat_pg": 0.975, "lim": 0.325,
-           "vgs_x": -0.325, "vgs_y": -0.975, "ptat_g": -1.625, "copy_g": -2.275}
-GATE_BUSES = {"vgs_pg": 8.45, "ptat_pg": 9.1}
-OUT_BUSES = {"iref": 16.7, "ibias_det": 17.35, "islice": 18.0}
-RING_X, RING_Y = 55.6, 18.8     # inner edges of the n-tap ring
-GATE_JUMPERS = {"vgs_pg": 42.6, "ptat_pg": 43.6}
+O2_Y0 = 18.2
+O2_SHIFT = 2.45         # the second rows' offset, which keeps their leads clear of the first rows'
+U_BUSES = {"vdd": 2.6, "vgs_pg": 1.95, "ptat_pg": 1.3, "pwl_g": 0.65, "cap": 0.0,
+           "vgs_x": -0.65, "vgs_y": -1.3, "ptat_g": -1.95, "copy_g": -2.6}
+GATE_BUSES = {"vgs_pg": 8.45, "ptat_pg": 9.1, "pwl_g": 9.75}
+OUT_BUSES = {"iref": 15.5, "ibias_det": 16.15, "vdd": 16.8, "islice": 17.45}
+GATE2_BUS = 23.4
+RING_X, RING_Y = 58.5, 24.2     # inner edges of the n-tap ring
+GATE_JUMPERS = {"vgs_pg": 42.6, "ptat_pg": 43.6, "pwl_g": 44.6}
 STRAPS = {"iref": -RING_X - 2.1, "ibias_det": -RING_X - 3.3, "islice": -RING_X - 4.5}
 
 
@@ -313,30 +330,40 @@ def unit_row(frame):
     return Island(frame, "p", -width / 2, U_Y0, 4.0, fingers, columns, gate="top")
 
 
-def output_row(frame, det):
-    islands = [
-        ("slice", ["punit_dummy"] + ["slice_vgs"] * 4, ["vdd"] + alternate("vdd", "islice", 4)),
-        ("vgs", ["out_vgs"] * 6, alternate("vdd", "iref", 6)),
-        ("det", [det[0], det[1], det[0]], alternate("vdd", "ibias_det", 3)),
-        ("vgs", ["out_vgs"] * 6, alternate("vdd", "iref", 6)),
-        ("slice", ["slice_vgs"] * 4 + ["punit_dummy"], alternate("vdd", "islice", 4) + ["vdd"]),
-    ]
+def place_row(frame, islands, y, gate, shift=0.0):
     gap = 0.34
     total = sum(len(f) * (4 + CUT) + CUT for _, f, _ in islands) + gap * (len(islands) - 1)
-    x = -total / 2
+    x = -total / 2 + shift
     row = []
     for key, fingers, columns in islands:
-        island = Island(frame, "p", x, O_Y0, OUT_W[key], fingers, columns, gate="bottom")
+        island = Island(frame, "p", x, y, OUT_W[key], fingers, columns, gate=gate)
         row.append(island)
         x = island.x1 + gap
     implant(frame, "p", row)
     return row
 
 
+def output_row(frame, det):
+    return place_row(frame, [
+        ("pd", ["punit_dummy"] + SIDE, ["vdd"] + alternate("vdd", "iref", 9)),
+        ("det", [det[0], det[1], det[0]], alternate("vdd", "ibias_det", 3)),
+        ("pd", SIDE[::-1] + ["punit_dummy"], alternate("iref", "vdd", 9) + ["vdd"]),
+    ], O_Y0, "bottom")
+
+
+def output_row2(frame):
+    return place_row(frame, [
+        ("slice", ["punit_dummy"] + ["slice_vgs"] * 4, ["vdd"] + alternate("vdd", "islice", 4)),
+        ("vgs", ["out_vgs"] * 5, alternate("vdd", "iref", 5)),
+        ("slice", ["slice_vgs"] * 4 + ["punit_dummy"], alternate("vdd", "islice", 4) + ["vdd"]),
+    ], O2_Y0, "top", O2_SHIFT)
+
+
 def pmos_array(sheet):
     for frame, det in ((Frame(sheet), ("det_vgs", "det_ptat")), (Frame(sheet, (0, 0)), ("det_ptat", "det_vgs"))):
         units = unit_row(frame)
         outputs = output_row(frame, det)
+        outputs2 = output_row2(frame)
 
         # unit columns down to the shared channel, stepped aside so that the
         # leads of the A and B rows never meet
@@ -363,21 +390,33 @@ def pmos_array(sheet):
                     x -= 0.3
                 island.tie(b, GATE_BUSES[net], x)
             for k, net in enumerate(island.columns):
-                if net == "vdd":
-                    island.exit(k, RING_Y + 0.1, via=False)
+                island.exit(k, OUT_BUSES[net])
+        for island in outputs2:
+            for b, (box, net, device) in enumerate(island.bars):
+                if device == "punit_dummy":
+                    island.tie_side(b, -RING_X if box[0] < 0 else RING_X)
                 else:
-                    island.exit(k, OUT_BUSES[net])
+                    island.tie(b, GATE2_BUS)
+            for k, net in enumerate(island.columns):
+                island.exit(k, OUT_BUSES[net])
 
     for net, y in U_BUSES.items():
         right = {"vdd": RING_X + 0.4, "vgs_x": RING_X + 2.3, "vgs_y": MIM_X - 0.4}.get(net, RING_X - 1)
         segment(sheet, net, y, -RING_X - 0.2, right)
-    via_point(sheet, -RING_X - 0.145, U_BUSES["vdd"], M1, M2)
-    via_point(sheet, RING_X + 0.145, U_BUSES["vdd"], M1, M2)
+    for y in (U_BUSES["vdd"], OUT_BUSES["vdd"], -OUT_BUSES["vdd"]):
+        via_point(sheet, -RING_X - 0.145, y, M1, M2)
+        via_point(sheet, RING_X + 0.145, y, M1, M2)
     for net, y in GATE_BUSES.items():
         segment(sheet, net, y, -RING_X + 1, RING_X - 1)
         segment(sheet, net, -y, -RING_X + 1, RING_X - 1)
-        riser(sheet, GATE_JUMPERS[net], [y, U_BUSES[net], -y])
-    for net, y in OUT_BUSES.items():
+        taps = [y, U_BUSES[net], -y] + ([GATE2_BUS, -GATE2_BUS] if net == "vgs_pg" else [])
+        riser(sheet, GATE_JUMPERS[net], taps)
+    segment(sheet, "vgs_pg", GATE2_BUS, -RING_X + 1, RING_X - 1)
+    segment(sheet, "vgs_pg", -GATE2_BUS, -RING_X + 1, RING_X - 1)
+    segment(sheet, "vdd", OUT_BUSES["vdd"], -RING_X - 0.4, RING_X + 0.4)
+    segment(sheet, "vdd", -OUT_BUSES["vdd"], -RING_X - 0.4, RING_X + 0.4)
+    for net in ("iref", "ibias_det", "islice"):
+        y = OUT_BUSES[net]
         segment(sheet, net, y, STRAPS[net] - 0.3, RING_X - 1)
         segment(sheet, net, -y, STRAPS[net] - 0.3, RING_X - 1)
         sheet.box(M3, STRAPS[net] - 0.4, -y - 0.6, STRAPS[net] + 0.4, y + 0.6)
@@ -398,11 +437,12 @@ def pmos_array(sheet):
 # The pmos start-up devices sit in the well under the array with their gate
 # bars facing down, the nmos ones right below with their bars facing up, so
 # vgs_su and ptat_su close on short leads through one channel.
-MP_Y0 = -25.0           # bottom of the pmos start-up diffusions
-NM_TOP = -30.6          # top of the nmos start-up diffusions
-START = -26.2           # first track of the start-up channel
-TAP_A = -35.2           # top of the p-tap under the start-up row
-WELL_BOTTOM = -25.7
+DROP = 5.3              # the rows below sit this much lower than under a one-row output array
+MP_Y0 = -25.0 - DROP    # bottom of the pmos start-up diffusions
+NM_TOP = -30.6 - DROP   # top of the nmos start-up diffusions
+START = -26.2 - DROP    # first track of the start-up channel
+TAP_A = -35.2 - DROP    # top of the p-tap under the start-up row
+WELL_BOTTOM = -25.7 - DROP
 LEFT = -RING_X - 0.5           # left end of the p-taps
 
 
@@ -419,12 +459,14 @@ def startup_rows(sheet):
             island = Island(frame, "n", x, NM_TOP, width, fingers, columns, gate="top", top=True)
         return island
 
-    # pmos: the series pull-up, the ptat pull-up, the disable clamps and the
-    # enable inverter
+    # pmos: the series pull-up, the ptat pull-up, the release source, the
+    # hold switch, the disable clamps and the enable inverter
     pull = place("p", -48.2, 0.5, ["vgs_su_pull3", "vgs_su_pull2", "vgs_su_pull1"],
                  ["vgs_su", "vgs_su_mid2", "vgs_su_mid1", "vdd"])
     pull.join(0, 2)
     ptat_pull = place("p", 13.46, 0.5, ["ptat_su_pull"], ["vdd", "ptat_su"])
+    rel_p = place("p", 23.2, 4.0, ["rel_p", "rel_p"], ["release", "vdd", "release"])
+    hold = place("p", 32.6, 0.5, ["pwl_hold"], ["vdd", "pwl_g"])
     clamps_p = place("p", 41.0, 0.5, ["vgs_off_p", "ptat_off_p"], ["vgs_pg", "vdd", "ptat_pg"])
     inv_p = place("p", 38.0, 1.0, ["inv_en_p"], ["vdd", "enb"])
 
@@ -438,6 +480,8 @@ def startup_rows(sheet):
             (0.5, ["ptat_su_limit2", "ptat_su_limit1", "ptat_su_kick"], ["vss", "ptat_su_lim2", "ptat_su_lim", "ptat_pg"], None),
             (0.5, ["ptat_su_off"], ["ptat_su", "vss"], None),
             (4.0, ["ptat_su_sense"], ["vss", "ptat_su"], None),
+            (1.5, ["rel_n"], ["vss", "release"], None),
+            (0.5, ["rel_off"], ["release", "vss"], None),
             (0.5, ["inv_en_n"], ["vss", "enb"], inv_p.x0),
             (0.5, ["vgs_drive"], ["vgs_pg", "vss"], None),
             (0.42, [f"vgs_ref{k}" for k in range(1, 9)],
@@ -445,15 +489,15 @@ def startup_rows(sheet):
         island = place("n", at if at is not None else x, width, fingers, columns)
         nmos.append(island)
         x = island.x1 + gap
-    sense_v, kick_v, limit, off_p, sense_p, inv_n, drive, ref = nmos
+    sense_v, kick_v, limit, off_p, sense_p, rel_n, rel_off, inv_n, drive, ref = nmos
     limit.join(0, 1)
     ref.join(0, 7)
     clamps_p.join(0, 1)
-    implant(frame, "p", [pull, ptat_pull, clamps_p, inv_p])
+    implant(frame, "p", [pull, ptat_pull, rel_p, hold, clamps_p, inv_p])
     implant(frame, "n", nmos)
 
     # supplies
-    for island in (pull, ptat_pull, clamps_p, inv_p):
+    for island in (pull, ptat_pull, rel_p, hold, clamps_p, inv_p):
         for k, net in enumerate(island.columns):
             if net == "vdd":
                 island.exit(k, strip, via=False)
@@ -463,8 +507,8 @@ def startup_rows(sheet):
                 island.exit(k, tap, via=False)
 
     # tracks, top to bottom:
-    # 0 vgs_su, ptat_su   1 enb   2 vgs_pg
-    # 3 vgs_y, vgs_x, ptat_g, vgs_x   4 ptat_pg, vgs_y   5 en
+    # 0 vgs_su, ptat_su, release   1 enb   2 vgs_pg
+    # 3 vgs_y, vgs_x, ptat_g, copy_g, vgs_x   4 ptat_pg, vgs_y   5 pwl_g, en
     channel.column(pull, 0, 0)
     channel.column(sense_v, 1, 0)
     channel.column(kick_v, 0, 0)
@@ -473,21 +517,29 @@ def startup_rows(sheet):
     channel.column(off_p, 0, 0)
     channel.column(sense_p, 1, 0)
     channel.column(ptat_pull, 1, 0)
+    channel.column(rel_p, 0, 0)
+    channel.column(rel_p, 2, 0)
+    channel.column(rel_off, 0, 0)
+    channel.column(rel_n, 1, 0)
+    channel.bar(hold, 0, 0)
 
     channel.bar(pull, 0, 1, -40.0)
     channel.bar(kick_v, 0, 1)
     channel.bar(off_p, 0, 1)
+    channel.bar(rel_off, 0, 1)
     channel.column(inv_p, 1, 1)
     channel.column(inv_n, 1, 1)
 
     channel.column(kick_v, 2, 2)
     channel.bar(ptat_pull, 0, 2, 14.5)
+    channel.bar(rel_p, 0, 2, 24.0)
     channel.column(clamps_p, 0, 2)
     channel.column(drive, 0, 2)
 
     channel.bar(sense_v, 0, 3)
     channel.bar(limit, 0, 3)
     channel.bar(sense_p, 0, 3)
+    channel.bar(rel_n, 0, 3)
     channel.bar(drive, 0, 3, part=1)
     channel.column(ref, 0, 3, part=1)
 
@@ -495,6 +547,7 @@ def startup_rows(sheet):
     channel.column(clamps_p, 2, 4)
     channel.bar(ref, 0, 4, (ref.bars[0][0][0] + ref.bars[-1][0][2]) / 2 + 0.5, part=1)
 
+    channel.column(hold, 1, 5)
     channel.bar(clamps_p, 0, 5)
     channel.bar(inv_p, 0, 5, inv_p.x0 - 0.3)
     channel.bar(inv_n, 0, 5, inv_p.x0 - 0.3)
@@ -502,7 +555,7 @@ def startup_rows(sheet):
     # nets from the array's channel
     for net, x, track, part in (("vgs_y", -47.5, 3, 0), ("vgs_x", -10.0, 3, 0), ("vgs_pg", 5.0, 2, 0),
                                 ("ptat_g", 20.1, 3, 0), ("copy_g", COPY_RISERS["copy_g"], 3, 0), ("ptat_pg", 25.0, 4, 0),
-                                ("vgs_x", 40.0, 3, 1), ("vgs_y", 47.0, 4, 1)):
+                                ("pwl_g", 32.3, 5, 0), ("vgs_x", 40.0, 3, 1), ("vgs_y", 47.0, 4, 1)):
         riser(sheet, x, [U_BUSES[net], channel.y(track)])
         channel.add(net, track, x, part)
     channel.add("en", 5, RING_X)
@@ -518,10 +571,10 @@ def startup_rows(sheet):
 # One row of fingers of 8 um: eight ratio fingers, the two unit fingers in the
 # middle, eight ratio fingers, with dummies at the ends and on both sides of
 # the unit, whose sources differ from the ratio devices'.
-PTAT_TOP = -37.2
-PTAT_G = -36.1              # gate track over the row
-PTAT_TRACKS = {"ptat_g": -45.95, "ptat_pg": -46.6, "ptat_s": -47.25}
-TAP_B = -47.9
+PTAT_TOP = -37.2 - DROP
+PTAT_G = -36.1 - DROP       # gate track over the row
+PTAT_TRACKS = {"ptat_g": -45.95 - DROP, "ptat_pg": -46.6 - DROP, "ptat_s": -47.25 - DROP}
+TAP_B = -47.9 - DROP
 
 
 def ptat_row(sheet):
@@ -558,12 +611,12 @@ def ptat_row(sheet):
 # Two rows of fingers of 3 um about a centre; the lower row is the upper one
 # turned, so the diode's two fingers sit at opposite corners and the three
 # sinks around them share its centroid.
-COPY_X0 = LEFT + 1.3
+COPY_X0 = -50.5
 COPY_X1 = COPY_X0 + 6 * 12.29 + CUT
-COPY_Y1 = -50.1                 # top of the upper row
-COPY_CENTRE = ((COPY_X0 + COPY_X1) / 2, -54.2)
-COPY_RISERS = {"lim": COPY_X1 - 1.4, "copy_g": COPY_X1 - 0.6}
-COPY_TRACKS = {"lim": -48.85, "copy_g": -49.5}
+COPY_Y1 = -50.1 - DROP          # top of the upper row
+COPY_CENTRE = ((COPY_X0 + COPY_X1) / 2, -54.2 - DROP)
+COPY_RISERS = {"pwl_g": COPY_X1 - 1.4, "copy_g": COPY_X1 - 0.6}
+COPY_TRACKS = {"pwl_g": -48.85 - DROP, "copy_g": -49.5 - DROP}
 COPY_SIDE = 38.17               # tap strips this far either side of the centre
 
 
@@ -572,7 +625,7 @@ def copy_rows(sheet):
     for frame in (Frame(sheet), Frame(sheet, COPY_CENTRE)):
         row = Island(frame, "n", COPY_X0, COPY_Y1, 3.0,
                      ["copy_dummy", "copy_nsink", "copy_nsink", "copy_nsink", "copy_ndiode", "copy_dummy"],
-                     ["vss", "lim", "vss", "lim", "vss", "copy_g", "vss"], gate="bottom", top=True)
+                     ["vss", "pwl_g", "vss", "pwl_g", "vss", "copy_g", "vss"], gate="bottom", top=True)
         row.join(1, 2)
         row.tie(1, cy)
         row.tie_side(0, cx - COPY_SIDE)
@@ -586,16 +639,16 @@ def copy_rows(sheet):
     for net, y in COPY_TRACKS.items():
         segment(sheet, net, y, COPY_X0, COPY_X1)
         segment(sheet, net, 2 * cy - y, COPY_X0, COPY_X1)
-    riser(sheet, COPY_RISERS["lim"], [U_BUSES["lim"], COPY_TRACKS["lim"], 2 * cy - COPY_TRACKS["lim"]])
+    riser(sheet, COPY_RISERS["pwl_g"], [U_BUSES["pwl_g"], COPY_TRACKS["pwl_g"], 2 * cy - COPY_TRACKS["pwl_g"]])
     riser(sheet, COPY_RISERS["copy_g"], [START - 3 * TRACK, COPY_TRACKS["copy_g"], cy, 2 * cy - COPY_TRACKS["copy_g"]])
     for x in (cx - COPY_SIDE, cx + COPY_SIDE):
         tap_piece(sheet, x - 0.145, TAP_C, x + 0.145, TAP_B - 0.29, bottom=True, top=True)
 
 
 # disable clamps beside the copy mirror
-CLAMP_TOP = -50.6
-CLAMP_ENB = -49.4
-CLAMP_TRACKS = {"vgs_x": -52.0, "vgs_y": -52.65, "ptat_g": -53.3, "copy_g": -53.95}
+CLAMP_TOP = -50.6 - DROP
+CLAMP_ENB = -49.4 - DROP
+CLAMP_TRACKS = {"vgs_x": -52.0 - DROP, "vgs_y": -52.65 - DROP, "ptat_g": -53.3 - DROP, "copy_g": -53.95 - DROP}
 TAP_C = 2 * COPY_CENTRE[1] - TAP_B + 0.29       # top of the bottom p-tap
 
 
@@ -623,53 +676,67 @@ def clamps(sheet):
         riser(sheet, x, [U_BUSES[net], CLAMP_TRACKS[net]])
 
 
-# limiter
+# cap
 # Under the copy mirror, two rows about a centre in the same way: three sink
-# fingers of 2.75 um and the diode finger of 3 um, each row with a dummy at
-# either end, so the diode and the sinks share a centroid.
-LIM_TAP = TAP_C - 0.29                  # bottom of the p-tap shared with the copy mirror
-LIM_TRACKS = {"iref": LIM_TAP - 0.95, "lim": LIM_TAP - 1.6}
-LIM_Y1 = LIM_TAP - 2.2                  # top of the upper row
-LIM_X0 = COPY_X0
-LIM_GAP = 0.34
-LIM_X1 = LIM_X0 + 4 * 12.29 + CUT + LIM_GAP + 2 * 12.29 + CUT
-LIM_CENTRE = ((LIM_X0 + LIM_X1) / 2, LIM_Y1 - 4.1)
-LIM_SIDE = (LIM_X1 - LIM_X0) / 2 + 1.18
-TAP_D = 2 * LIM_CENTRE[1] - LIM_TAP     # top of the bottom p-tap
+# fingers and the diode finger, each row with a dummy at either end, so the
+# diode and the sinks share a centroid. The small sink that sets the cap level
+# copies the vgs loop's drive device and stands alone right of the rows.
+CAP_TAP = TAP_C - 0.29                  # bottom of the p-tap shared with the copy mirror
+CAP_TRACKS = {"iref": CAP_TAP - 0.95, "cap": CAP_TAP - 1.6}
+CAP_Y1 = CAP_TAP - 2.2                  # top of the upper row
+CAP_X0 = COPY_X0
+CAP_GAP = 0.34
+CAP_X1 = CAP_X0 + 4 * 12.29 + CUT + CAP_GAP + 2 * 12.29 + CUT
+CAP_CENTRE = ((CAP_X0 + CAP_X1) / 2, CAP_Y1 - 4.1)
+CAP_SIDE = (CAP_X1 - CAP_X0) / 2 + 1.18
+TAP_D = 2 * CAP_CENTRE[1] - CAP_TAP     # top of the bottom p-tap
+NSINK_X = 38.0
+CAP_RISER = 10.0
+VGS_X_RISER = 40.0
 
 
-def lim_rows(sheet):
-    cx, cy = LIM_CENTRE
-    for frame in (Frame(sheet), Frame(sheet, LIM_CENTRE)):
-        sinks = Island(frame, "n", LIM_X0, LIM_Y1, 2.75, ["lim_dummy", "lim_sink", "lim_sink", "lim_sink"],
+def cap_rows(sheet):
+    cx, cy = CAP_CENTRE
+    for frame in (Frame(sheet), Frame(sheet, CAP_CENTRE)):
+        sinks = Island(frame, "n", CAP_X0, CAP_Y1, 3.0, ["cap_dummy", "cap_sink", "cap_sink", "cap_sink"],
                        ["vss", "vss", "iref", "vss", "iref"], gate="bottom", top=True)
-        diode = Island(frame, "n", sinks.x1 + LIM_GAP, LIM_Y1, 3.0, ["lim_ndiode", "lim_dummy"],
-                       ["lim", "vss", "vss"], gate="bottom", top=True)
+        diode = Island(frame, "n", sinks.x1 + CAP_GAP, CAP_Y1, 3.125, ["cap_ndiode", "cap_dummy"],
+                       ["cap", "vss", "vss"], gate="bottom", top=True)
         implant(frame, "n", [sinks, diode])
         sinks.tie(1, cy)
         diode.tie(0, cy)
-        sinks.tie_side(0, cx - LIM_SIDE)
-        diode.tie_side(1, cx + LIM_SIDE)
+        sinks.tie_side(0, cx - CAP_SIDE)
+        diode.tie_side(1, cx + CAP_SIDE)
         for island in (sinks, diode):
             for k, net in enumerate(island.columns):
                 if net == "vss":
-                    island.exit(k, LIM_TAP + 0.1, via=False)
+                    island.exit(k, CAP_TAP + 0.1, via=False)
                 else:
-                    island.exit(k, LIM_TRACKS[net])
-    segment(sheet, "lim", cy, LIM_X0, LIM_X1)
-    strap = STRAPS["iref"]
-    for net, y in LIM_TRACKS.items():
-        start = strap - 0.3 if net == "iref" else LIM_X0
-        segment(sheet, net, y, start, LIM_X1)
-        segment(sheet, net, 2 * cy - y, start, LIM_X1)
-    lows = [LIM_TRACKS["iref"], 2 * cy - LIM_TRACKS["iref"]]
-    riser(sheet, strap, [-OUT_BUSES["iref"]] + lows)
-    riser(sheet, COPY_RISERS["lim"], [2 * COPY_CENTRE[1] - COPY_TRACKS["lim"], LIM_TRACKS["lim"], cy,
-                                      2 * cy - LIM_TRACKS["lim"]])
-    for x in (cx - LIM_SIDE, cx + LIM_SIDE):
-        tap_piece(sheet, x - 0.145, TAP_D, x + 0.145, LIM_TAP, bottom=True, top=True)
-    tap_piece(sheet, LEFT, TAP_D - 0.29, RES_TAP_X[1] + 0.29, TAP_D)
+                    island.exit(k, CAP_TRACKS[net])
 
+    # the level sink, gate down to a track fed from the vgs_x riser
+    frame = Frame(sheet)
+    nsink = Island(frame, "n", NSINK_X, CAP_Y1, 0.625, ["cap_nsink"], ["vss", "cap"], gate="bottom", top=True)
+    nsink.exit(0, CAP_TAP + 0.1, via=False)
+    x_cap = nsink.exit(1, CAP_TRACKS["cap"])
+    gate_y = cy
+    x_gate = nsink.tie(0, gate_y)
+    segment(sheet, "vgs_x", gate_y, min(x_gate, VGS_X_RISER) - 0.2, max(x_gate, VGS_X_RISER) + 0.2)
+    riser(sheet, VGS_X_RISER, [CLAMP_TRACKS["vgs_x"], gate_y])
+
+    segment(sheet, "cap", cy, CAP_X0, CAP_X1)
+    strap = STRAPS["iref"]
+    for net, y in CAP_TRACKS.items():
+        start = strap - 0.3 if net == "iref" else CAP_X0
+        end = max(CAP_X1, x_cap + 0.2) if net == "cap" else CAP_X1
+        segment(sheet, net, y, start, end)
+        segment(sheet, net, 2 * cy - y, start, CAP_X1)
+    lows = [CAP_TRACKS["iref"], 2 * cy - CAP_TRACKS["iref"]]
+    riser(sheet, strap, [-OUT_BUSES["iref"]] + lows)
+    riser(sheet, CAP_RISER, [U_BUSES["cap"], CAP_TRACKS["cap"], cy, 2 * cy - CAP_TRACKS["cap"]])
+    for x in (cx - CAP_SIDE, cx + CAP_SIDE):
+        tap_piece(sheet, x - 0.145, TAP_D, x + 0.145, CAP_TAP, bottom=True, top=True)
+    tap_piece(sheet, LEFT, TAP_D - 0.29, RES_TAP_X[1] + 0.29, TAP_D)
 
 # resistors
 # Bars of 50 um (ptat_r, three, and vgs_r, eleven) side by side, joined
@@ -733,7 +800,7 @@ def draw(layout):
     startup_rows(sheet)
     ptat_row(sheet)
     copy_rows(sheet)
-    lim_rows(sheet)
+    cap_rows(sheet)
     clamps(sheet)
     resistors(sheet)
     capacitor(sheet)
