@@ -74,7 +74,8 @@ xconst_pptat pwl_g ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32
 xpwl_pdiode pwl_g pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xpwl_hold pwl_g release vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch only
 xpunit_dummy1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ ends of the unit rows
-xpunit_dummy2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=19.6 l=4 nf=4 ad=4.263 as=4.263 pd=31.14 ps=31.14 $ ends of the output rows
+xpunit_dummy2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=15.36 l=4 nf=4 ad=3.34 as=3.34 pd=24.8 ps=24.8 $ ends of the first output rows
+xpunit_dummy3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ ends of the second output rows
 
 * release
 * pwl_g is held at vdd until ivgs/4 exceeds iptat/8, because a ptat loop that wins the start-up race would
@@ -99,6 +100,10 @@ xslice_vgs islice vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 nf=16 ad=9.28 
 xcap_pptat cap ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xcap_ppwl1 cap pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xcap_ppwl2 cap pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xcap_dummy1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58 $ row ends, off
+xcap_dummy2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
+xcap_dummy3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3.125 l=12 ad=0.453 as=0.906 pd=3.42 ps=6.83
+xcap_dummy4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3.125 l=12 ad=0.453 as=0.906 pd=3.42 ps=6.83
 xcap_nsink cap vgs_x vss vss sky130_fd_pr__nfet_01v8 w=0.625 l=8 ad=0.181 as=0.181 pd=1.83 ps=1.83 $ 1.25 times xvgs_drive, which carries ivgs, so the cap is about 6.1 ivgs
 xcap_ndiode cap cap vss vss sky130_fd_pr__nfet_01v8 w=6.25 l=12 nf=2 ad=0.906 as=0.906 pd=6.83 ps=6.83 $ the sinks are 2.88 times this, the outputs' 0.96
 xcap_sink1 iref cap vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy units
