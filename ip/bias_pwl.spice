@@ -19,7 +19,7 @@ xvgs_ref5 vgs_st4 vgs_y vgs_st5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0
 xvgs_ref6 vgs_st5 vgs_y vgs_st6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 xvgs_ref7 vgs_st6 vgs_y vgs_st7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 xvgs_ref8 vgs_st7 vgs_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-xvgs_drive vgs_pg vgs_x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ low gm sets the loop bandwidth
+xvgs_drive vgs_pg vgs_x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ low gm sets the loop bandwidth; at l=8 the short reference overshot 80% after en
 * about 560 kohm in eleven bars of 50 um, vgs/r of 1.7 uA
 xvgs_r1 vgs_y vgs_r1 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xvgs_r2 vgs_r1 vgs_r2 vss sky130_fd_pr__res_high_po w=0.35 l=50
@@ -93,22 +93,22 @@ xdet_ptat ibias_det ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.52 l=4 nf=3 ad=
 xslice_vgs islice vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 4 units of ivgs, 6.4 to 7.2 uA at ss and 6.8 to 7.8 uA at ff
 
 * cap on the total
-* cap takes a third of the ptat and pwl shares in and 1.25 ivgs out, and 2.88 times its excess
-* leaves iref, so iref is at most about 6.1 ivgs. ivgs comes from the short reference and is nearly
+* cap takes a third of the ptat and pwl shares in and 1.3 ivgs out, and 2.88 times its excess
+* leaves iref, so iref is at most about 6.3 ivgs. ivgs comes from the short reference and is nearly
 * the same at ss and ff, while the ptat and pwl shares follow 1/r, so the cap holds the hot current
 * at ff and stays just above it at ss and tt.
 xcap_pptat cap ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xcap_ppwl1 cap pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xcap_ppwl2 cap pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xcap_dummy1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58 $ row ends, off
-xcap_dummy2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.435 as=0.87 pd=3.29 ps=6.58
-xcap_dummy3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3.125 l=12 ad=0.453 as=0.906 pd=3.42 ps=6.83
-xcap_dummy4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3.125 l=12 ad=0.453 as=0.906 pd=3.42 ps=6.83
-xcap_nsink cap vgs_x vss vss sky130_fd_pr__nfet_01v8 w=0.625 l=8 ad=0.181 as=0.181 pd=1.83 ps=1.83 $ 1.25 times xvgs_drive, which carries ivgs, so the cap is about 6.1 ivgs
-xcap_ndiode cap cap vss vss sky130_fd_pr__nfet_01v8 w=6.25 l=12 nf=2 ad=0.906 as=0.906 pd=6.83 ps=6.83 $ the sinks are 2.88 times this, the outputs' 0.96
-xcap_sink1 iref cap vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy units
-xcap_sink2 iref cap vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcap_sink3 iref cap vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcap_dummy1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.145 as=0.29 pd=1.29 ps=2.58 $ row ends, off
+xcap_dummy2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xcap_dummy3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.042 l=4 ad=0.151 as=0.302 pd=1.33 ps=2.67
+xcap_dummy4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.042 l=4 ad=0.151 as=0.302 pd=1.33 ps=2.67
+xcap_nsink cap vgs_x vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=16 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ 1.3 times xvgs_drive, which carries ivgs, so the cap is about 6.3 ivgs
+xcap_ndiode cap cap vss vss sky130_fd_pr__nfet_01v8 w=2.084 l=4 nf=2 ad=0.302 as=0.302 pd=2.67 ps=2.67 $ the sinks are 2.88 times this, the outputs' 0.96
+xcap_sink1 iref cap vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short, so the cap node follows the breakpoint current as it is released
+xcap_sink2 iref cap vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcap_sink3 iref cap vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vgs start-up
 xvgs_su_pull1 vgs_su_mid1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.0725 as=0.145 pd=0.79 ps=1.58 $ three in series, 0.2 uA bleed

@@ -40,9 +40,9 @@ DEVICES = {
     "copy_ndiode": ("copy_g", "copy_g", "vss", 12),
     "copy_nsink": ("pwl_g", "copy_g", "vss", 12),
     "copy_dummy": (None, "vss", None, 12),
-    "cap_ndiode": ("cap", "cap", "vss", 12),
-    "cap_sink": ("iref", "cap", "vss", 12),
-    "cap_dummy": (None, "vss", None, 12),
+    "cap_ndiode": ("cap", "cap", "vss", 4),
+    "cap_sink": ("iref", "cap", "vss", 4),
+    "cap_dummy": (None, "vss", None, 4),
     # nmos start-up, release, reference and switches
     "vgs_su_sense": ("vgs_su", "vgs_y", "vss", 1),
     "vgs_su_off": ("vgs_su", "enb", "vss", 0.5),
@@ -54,9 +54,9 @@ DEVICES = {
     "ptat_su_sense": ("ptat_su", "ptat_g", "vss", 1),
     "rel_off": ("release", "enb", "vss", 0.5),
     "rel_n": ("release", "copy_g", "vss", 12),
-    "cap_nsink": ("cap", "vgs_x", "vss", 8),
+    "cap_nsink": ("cap", "vgs_x", "vss", 16),
     "inv_en_n": ("enb", "en", "vss", 0.15),
-    "vgs_drive": ("vgs_pg", "vgs_x", "vss", 8),
+    "vgs_drive": ("vgs_pg", "vgs_x", "vss", 16),
     "vgs_ref1": ("vgs_x", "vgs_y", "vgs_st1", 0.15),
     "vgs_ref2": ("vgs_st1", "vgs_y", "vgs_st2", 0.15),
     "vgs_ref3": ("vgs_st2", "vgs_y", "vgs_st3", 0.15),
@@ -686,21 +686,21 @@ CAP_TRACKS = {"iref": CAP_TAP - 0.95, "cap": CAP_TAP - 1.6}
 CAP_Y1 = CAP_TAP - 2.2                  # top of the upper row
 CAP_X0 = COPY_X0
 CAP_GAP = 0.34
-CAP_X1 = CAP_X0 + 4 * 12.29 + CUT + CAP_GAP + 2 * 12.29 + CUT
+CAP_X1 = CAP_X0 + 4 * 4.29 + CUT + CAP_GAP + 2 * 4.29 + CUT
 CAP_CENTRE = ((CAP_X0 + CAP_X1) / 2, CAP_Y1 - 4.1)
 CAP_SIDE = (CAP_X1 - CAP_X0) / 2 + 1.18
 TAP_D = 2 * CAP_CENTRE[1] - CAP_TAP     # top of the bottom p-tap
 NSINK_X = 38.0
-CAP_RISER = 10.0
+CAP_RISER = CAP_X1 - 1.0
 VGS_X_RISER = 40.0
 
 
 def cap_rows(sheet):
     cx, cy = CAP_CENTRE
     for frame in (Frame(sheet), Frame(sheet, CAP_CENTRE)):
-        sinks = Island(frame, "n", CAP_X0, CAP_Y1, 3.0, ["cap_dummy", "cap_sink", "cap_sink", "cap_sink"],
+        sinks = Island(frame, "n", CAP_X0, CAP_Y1, 1.0, ["cap_dummy", "cap_sink", "cap_sink", "cap_sink"],
                        ["vss", "vss", "iref", "vss", "iref"], gate="bottom", top=True)
-        diode = Island(frame, "n", sinks.x1 + CAP_GAP, CAP_Y1, 3.125, ["cap_ndiode", "cap_dummy"],
+        diode = Island(frame, "n", sinks.x1 + CAP_GAP, CAP_Y1, 1.042, ["cap_ndiode", "cap_dummy"],
                        ["cap", "vss", "vss"], gate="bottom", top=True)
         implant(frame, "n", [sinks, diode])
         sinks.tie(1, cy)
@@ -716,7 +716,7 @@ def cap_rows(sheet):
 
     # the level sink, gate down to a track fed from the vgs_x riser
     frame = Frame(sheet)
-    nsink = Island(frame, "n", NSINK_X, CAP_Y1, 0.625, ["cap_nsink"], ["vss", "cap"], gate="bottom", top=True)
+    nsink = Island(frame, "n", NSINK_X, CAP_Y1, 0.65, ["cap_nsink"], ["vss", "cap"], gate="bottom", top=True)
     nsink.exit(0, CAP_TAP + 0.1, via=False)
     x_cap = nsink.exit(1, CAP_TRACKS["cap"])
     gate_y = cy
