@@ -124,8 +124,10 @@ xptat_su_pull ptat_su vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 
 xptat_su_sense ptat_su ptat_g vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xptat_su_kick ptat_pg ptat_su ptat_su_lim vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.0725 pd=1.58 ps=0.79 $ switch only
 * kick limited to about 0.3 uA, below the ptat current at ss, -40 C, to avoid an overshoot of iref
-xptat_su_limit1 ptat_su_lim vgs_x ptat_su_lim2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.0725 as=0.0725 pd=0.79 ps=0.79 $ 1/5 of the drive device
-xptat_su_limit2 ptat_su_lim2 vgs_x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.0725 as=0.145 pd=0.79 ps=1.58
+xptat_su_limit1 ptat_su_lim vgs_x ptat_su_lim2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.0725 as=0.0725 pd=0.79 ps=0.79 $ four in series, 1/5 of the drive device
+xptat_su_limit2 ptat_su_lim2 vgs_x ptat_su_lim3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xptat_su_limit3 ptat_su_lim3 vgs_x ptat_su_lim4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xptat_su_limit4 ptat_su_lim4 vgs_x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.0725 as=0.145 pd=0.79 ps=1.58
 xptat_su_off ptat_su enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * disable clamps

@@ -47,7 +47,9 @@ DEVICES = {
     "vgs_su_sense": ("vgs_su", "vgs_y", "vss", 1),
     "vgs_su_off": ("vgs_su", "enb", "vss", 0.5),
     "vgs_su_kick": ("vgs_pg", "vgs_su", "vss", 20),
-    "ptat_su_limit2": ("ptat_su_lim2", "vgs_x", "vss", 20),
+    "ptat_su_limit4": ("ptat_su_lim4", "vgs_x", "vss", 20),
+    "ptat_su_limit3": ("ptat_su_lim3", "vgs_x", "ptat_su_lim4", 20),
+    "ptat_su_limit2": ("ptat_su_lim2", "vgs_x", "ptat_su_lim3", 20),
     "ptat_su_limit1": ("ptat_su_lim", "vgs_x", "ptat_su_lim2", 20),
     "ptat_su_kick": ("ptat_pg", "ptat_su", "ptat_su_lim", 1),
     "ptat_su_off": ("ptat_su", "enb", "vss", 0.5),
@@ -477,7 +479,7 @@ def startup_rows(sheet):
     for width, fingers, columns, at in (
             (4.0, ["vgs_su_sense"], ["vss", "vgs_su"], None),
             (0.5, ["vgs_su_off", "vgs_su_kick"], ["vgs_su", "vss", "vgs_pg"], None),
-            (0.5, ["ptat_su_limit2", "ptat_su_limit1", "ptat_su_kick"], ["vss", "ptat_su_lim2", "ptat_su_lim", "ptat_pg"], None),
+            (0.5, ["ptat_su_limit2", "ptat_su_limit1", "ptat_su_kick"], ["ptat_su_lim3", "ptat_su_lim2", "ptat_su_lim", "ptat_pg"], None),
             (0.5, ["ptat_su_off"], ["ptat_su", "vss"], None),
             (4.0, ["ptat_su_sense"], ["vss", "ptat_su"], None),
             (1.5, ["rel_n"], ["vss", "release"], None),
@@ -514,6 +516,8 @@ def startup_rows(sheet):
     channel.column(kick_v, 0, 0)
     channel.bar(kick_v, 1, 0, -44.6)
     channel.bar(limit, 2, 0)
+    channel.column(limit, 0, 0)
+    channel.add("ptat_su_lim3", 0, LIMIT_RISER)
     channel.column(off_p, 0, 0)
     channel.column(sense_p, 1, 0)
     channel.column(ptat_pull, 1, 0)
@@ -691,6 +695,9 @@ CAP_CENTRE = ((CAP_X0 + CAP_X1) / 2, CAP_Y1 - 4.1)
 CAP_SIDE = (CAP_X1 - CAP_X0) / 2 + 1.18
 TAP_D = 2 * CAP_CENTRE[1] - CAP_TAP     # top of the bottom p-tap
 NSINK_X = 38.0
+LIMIT_X = -21.0
+LIMIT_RISER = -22.6
+LIMIT_TRACK = CAP_TAP - 0.4
 CAP_RISER = CAP_X1 - 1.0
 VGS_X_RISER = 40.0
 
@@ -723,6 +730,17 @@ def cap_rows(sheet):
     x_gate = nsink.tie(0, gate_y)
     segment(sheet, "vgs_x", gate_y, min(x_gate, VGS_X_RISER) - 0.2, max(x_gate, VGS_X_RISER) + 0.2)
     riser(sheet, VGS_X_RISER, [CLAMP_TRACKS["vgs_x"], gate_y])
+
+    # the far half of the ptat kick limiter, in series under the near half in the start-up row
+    far = Island(frame, "n", LIMIT_X, CAP_Y1, 0.5, ["ptat_su_limit3", "ptat_su_limit4"],
+                 ["ptat_su_lim3", "ptat_su_lim4", "vss"], gate="bottom", top=True)
+    far.join(0, 1)
+    x_far = far.exit(0, LIMIT_TRACK)
+    far.exit(2, CAP_TAP + 0.1, via=False)
+    x_bar = far.tie(0, gate_y)
+    segment(sheet, "ptat_su_lim3", LIMIT_TRACK, min(x_far, LIMIT_RISER) - 0.2, max(x_far, LIMIT_RISER) + 0.2)
+    riser(sheet, LIMIT_RISER, [START, LIMIT_TRACK])
+    segment(sheet, "vgs_x", gate_y, x_bar - 0.2, x_gate + 0.2)
 
     segment(sheet, "cap", cy, CAP_X0, CAP_X1)
     strap = STRAPS["iref"]
