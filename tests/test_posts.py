@@ -93,18 +93,41 @@ def test_drift_missing_temperature_fails(tmp_path):
     assert status != 0 and "negres_dev_pct" not in result
 
 
-def test_duty_post(tmp_path):
+def duty_case(folder, opens=2e-6, cycles=17, high=0.47, runt=False, ready_high=True):
+    """clk_ready rises at `opens`; clk_out runs from the next cycle for `cycles`
+    cycles. A runt is a 10 ns pulse before the release, which must be left out."""
     freq = 10e6
-    time = np.linspace(0, 40 / freq, 40 * 400 + 1)
-    value = np.where((time * freq) % 1 < 0.47, 1.8, 0.0)
-    np.savetxt(tmp_path / "slicer.dat", np.column_stack([time, value]))
+    time = np.linspace(0, opens + (cycles + 1.5) / freq, int((opens * freq + cycles + 1.5) * 400) + 1)
+    phase = (time - opens) * freq
+    clock = np.where((phase > 0.5) & (phase < cycles + 0.5) & ((phase - 0.5) % 1 < high), 1.8, 0.0)
+    if runt:
+        clock[(time > opens - 300e-9) & (time < opens - 290e-9)] = 1.8
+    ready = np.where((time > opens) & ready_high, 1.8, 0.0)
+    np.savetxt(folder / "slicer.dat", np.column_stack([time, clock, time, ready]))
+
+
+def test_duty_post(tmp_path):
+    duty_case(tmp_path, runt=True)
     status, result, _ = run("post_duty.py", tmp_path, "slicer.dat")
     assert status == 0
     assert result["duty_pct"] == pytest.approx(47.0, abs=0.05)
+    assert result["released_cycles"] == 16
+
+
+def test_duty_post_gate_shut(tmp_path):
+    duty_case(tmp_path, ready_high=False)
+    status, result, error = run("post_duty.py", tmp_path, "slicer.dat")
+    assert status != 0 and not result and "never opened" in error
+
+
+def test_duty_post_too_few_cycles(tmp_path):
+    duty_case(tmp_path, cycles=8)
+    status, result, error = run("post_duty.py", tmp_path, "slicer.dat")
+    assert status != 0 and not result and "released cycles" in error
 
 
 def test_duty_post_garbled(tmp_path):
-    (tmp_path / "slicer.dat").write_text("0 0\n1e-9 garbage\n")
+    (tmp_path / "slicer.dat").write_text("0 0 0 0\n1e-9 garbage 1e-9 0\n")
     status, result, _ = run("post_duty.py", tmp_path, "slicer.dat")
     assert status != 0 and not result
 
