@@ -25,15 +25,25 @@ def enable_edges(time, en, vdd):
     return falls[0], rises[0]
 
 
+def release_after(time, clock, level, start):
+    """First clock edge of either sense after start."""
+    edges = np.concatenate([measure.crossings(time, clock, level, edge) for edge in ("rise", "fall")])
+    edges = edges[edges > start]
+    if not len(edges):
+        raise measure.MeasureError("no clk_out edge after en rises")
+    return float(edges.min())
+
+
 def settle_after(time, clock, level, start):
     """Time from start until every later clock cycle has its duty inside the
-    limits; a cycle runs from one rising edge to the next."""
+    limits; a cycle runs from one rising edge to the next. A clock held low
+    until a whole first pulse has no bad cycle, so it reads zero."""
     rises = measure.crossings(time, clock, level, "rise")
     falls = measure.crossings(time, clock, level, "fall")
     rises = rises[rises > start]
     if len(rises) < TAIL_CYCLES + 1:
         raise measure.MeasureError(f"{len(rises)} rising edges after en, need {TAIL_CYCLES + 1}")
-    good_from = rises[0]
+    good_from = start
     for begin, end in zip(rises[:-1], rises[1:]):
         inside = falls[(falls > begin) & (falls < end)]
         duty = 100 * (inside[0] - begin) / (end - begin) if len(inside) == 1 else -1.0
@@ -53,6 +63,7 @@ def main(folder):
     vdd = float(np.median(wave["vdd"]))
 
     off, on = enable_edges(time, wave["en"], vdd)
+    release = release_after(time, wave["clk"], vdd / 2, on)
     settle = settle_after(time, wave["clk"], vdd / 2, on)
 
     # en at a logic low, so that the switching edges themselves are left out
@@ -77,6 +88,7 @@ def main(folder):
                       for a, b in ((gate, source), (drain, source), (gate, drain)))
 
     print(f"settle_us = {settle * 1e6:.4f}")
+    print(f"release_us = {(release - on) * 1e6:.4f}")
     print(f"disabled_vgs_v = {worst_gs:.4f}")
     print(f"disabled_vds_v = {worst_ds:.4f}")
     print(f"enabled_follower_v = {follower_on:.4f}")

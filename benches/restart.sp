@@ -39,12 +39,14 @@ ikick m2 xin pulse(0 6.2m 100n 0.1n 0.1n 1n 1)
 vpace pace 0 pulse(0 1 49u 1n 1n 1n 4n)
 rpace pace 0 1meg
 
+* the record runs 25 us past en for the release, then 51 cycles and two spare
+
 .options method=trap
 .control
 save v(en) v(clk_buf) v(xin) v(vdd)
 save v(xdut.xreg.gate) v(xdut.xreg.hold) v(xdut.xreg.follow_drain)
 save v(xdut.xslicer.cin) v(xdut.xslicer.cout) v(xdut.xslicer.comp_foot)
-tran 1n 62u 0 5n
+tran 1n 80.3u 0 5n
 * steps far under 1 ns, where a switch snaps, need more digits than the default
 set numdgt=16
 wrdata restart.dat v(en) v(clk_buf) v(vdd) v(xdut.xreg.gate) v(xdut.xreg.hold) v(xdut.xreg.follow_drain) v(xdut.xslicer.cin) v(xdut.xslicer.cout) v(xdut.xslicer.comp_foot) v(xin)

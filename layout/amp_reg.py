@@ -195,6 +195,11 @@ def draw_field(cell):
     ends["replica"] = chains["R"][0].ends[1]
     ends["shift"] = chains["R"][-1].ends[0]
 
+    # amp_ok's taps, each on the track of a jumper at the lower heads
+    for node in (11,):
+        head_x, _ = chains["R"][node - 1].ends[0]
+        ends[f"drop_rep_{node}"] = (head_x, FIELD_Y - REP_TRACK)
+
     ref = Resistor(cell, bar_x(count + len(DROP_PATTERN)), FIELD_Y, RES_W, REF_DROP_L)
     ends["iref"] = ref.ends[1]
     ends["ref_drain"] = ref.ends[0]
@@ -677,4 +682,172 @@ def draw(layout):
     draw_ret_latch(cell)
     draw_ret_down(cell)
     draw_spines(cell, ends)
+    draw_amp_ok(cell, ends)
     return cell
+
+
+# amp_ok comparator, below the nmos rows: an nmos row with its gate tracks
+# above and its source-drain tracks below, then the pmos well with its
+# source-drain tracks above and gate tracks below. Nets that meet more than
+# one band are joined by met3 columns at the right.
+
+OK_TRACK_PITCH = 0.6
+OK_NMOS_GATES = ["drop_rep_11", "hold", "ibias_det", "amp_ok", "ok_low", "enb"]
+OK_NMOS_SD = ["ok_tail", "ok_low", "ok_mirror", "ok_hyst", "amp_ok"]
+OK_PMOS_SD = ["ok_mirror", "ok_low", "ok_nor_mid", "amp_ok"]
+OK_PMOS_GATES = ["ok_mirror", "en", "ok_low", "enb"]
+OK_TOP = -0.3
+OK_JOIN_X = {"ok_mirror": 75.0, "ok_low": 75.8, "amp_ok": 76.6}
+OK_OUTSIDE_X = {"ibias_det": STRAP["ibias_det"], "en": STRAP["en"], "enb": RIGHT_SPINE["enb"], "hold": DRAIN_LINE["hold"]}
+
+# (name, x, w, l, drain, gate, source); the sense unit sits among its five
+# ratio units with a dummy at each end, the mirror pair between dummies
+OK_NMOS = [
+    ("hyst_sw", 1.0, 0.42, 0.15, "ok_low", "amp_ok", "ok_hyst"),
+    ("nor_na", 2.25, 0.5, 0.15, "amp_ok", "ok_low", "vss"),
+    ("nor_nb", 3.5, 0.5, 0.15, "amp_ok", "enb", "vss"),
+    ("hyst", 4.8, 1.0, 6.0, "ok_hyst", "ibias_det", "vss"),
+    ("tail_1", 11.9, 1.0, 8.0, "ok_tail", "ibias_det", "vss"),
+    ("tail_2", 20.98, 1.0, 8.0, "ok_tail", "ibias_det", "vss"),
+    ("tail_3", 30.06, 1.0, 8.0, "ok_tail", "ibias_det", "vss"),
+    ("tail_4", 39.14, 1.0, 8.0, "ok_tail", "ibias_det", "vss"),
+    ("dummy_a", 48.3, 1.0, 2.0, "vss", "vss", "vss"),
+    ("ref_1", 51.38, 1.0, 2.0, "ok_low", "drop_rep_11", "ok_tail"),
+    ("ref_2", 54.46, 1.0, 2.0, "ok_low", "drop_rep_11", "ok_tail"),
+    ("sense", 57.54, 1.0, 2.0, "ok_mirror", "hold", "ok_tail"),
+    ("ref_3", 60.62, 1.0, 2.0, "ok_low", "drop_rep_11", "ok_tail"),
+    ("ref_4", 63.7, 1.0, 2.0, "ok_low", "drop_rep_11", "ok_tail"),
+    ("ref_5", 66.78, 1.0, 2.0, "ok_low", "drop_rep_11", "ok_tail"),
+    ("dummy_b", 69.86, 1.0, 2.0, "vss", "vss", "vss"),
+]
+OK_PMOS = [
+    ("dummy_c", 48.3, 1.0, 2.0, "vdd", "vdd", "vdd"),
+    ("mirror", 51.38, 1.0, 2.0, "ok_mirror", "ok_mirror", "vdd"),
+    ("load", 54.46, 1.0, 2.0, "ok_low", "ok_mirror", "vdd"),
+    ("dummy_d", 57.54, 1.0, 2.0, "vdd", "vdd", "vdd"),
+    ("park_mirror", 60.7, 0.42, 0.15, "ok_mirror", "en", "vdd"),
+    ("park_low", 61.95, 0.42, 0.15, "ok_low", "en", "vdd"),
+    ("nor_pa", 63.2, 2.0, 0.15, "ok_nor_mid", "ok_low", "vdd"),
+    ("nor_pb", 64.45, 2.0, 0.15, "amp_ok", "enb", "ok_nor_mid"),
+]
+
+
+def ok_tracks():
+    """Track heights by band and net, from the top of the region down."""
+    y = OK_TOP
+    tracks = {}
+    for band, nets in (("nmos_gate", OK_NMOS_GATES), ("nmos_sd", OK_NMOS_SD),
+                       ("pmos_sd", OK_PMOS_SD), ("pmos_gate", OK_PMOS_GATES)):
+        if band == "nmos_sd":
+            y = OK_NMOS_TOP - 1.55
+        elif band == "pmos_sd":
+            y = OK_NTAP_Y - 0.6
+        elif band == "pmos_gate":
+            y = OK_PMOS_BOTTOM - GATE_GAP - BAR - 0.55
+        tracks[band] = {}
+        for net in nets:
+            tracks[band][net] = snap(y)
+            y -= OK_TRACK_PITCH
+    return tracks
+
+
+# the nmos row hangs from the top of its diffusions and the pmos row stands
+# on the bottom of its own, so that the gate bars line up
+OK_NMOS_TOP = snap(OK_TOP - (len(OK_NMOS_GATES) - 1) * OK_TRACK_PITCH - 0.85)
+OK_PTAP_Y = snap(OK_NMOS_TOP - 1.55 - (len(OK_NMOS_SD) - 1) * OK_TRACK_PITCH - 0.95)
+OK_NTAP_Y = snap(OK_PTAP_Y - 1.6)
+OK_PMOS_BOTTOM = snap(OK_NTAP_Y - 0.6 - (len(OK_PMOS_SD) - 1) * OK_TRACK_PITCH - 0.95 - 2.0)
+
+
+def draw_amp_ok(cell, ends):
+    tracks = ok_tracks()
+    spans = {(band, net): [] for band in tracks for net in tracks[band]}
+
+    def tie(band, net, x, y_from):
+        """met1 from a terminal at (x, y_from) to its track, cut onto it."""
+        y = tracks[band][net]
+        vline(cell, M1, x, y_from, y, 0.23)
+        strip_via(cell, x, y)
+        spans[band, net].append(x)
+
+    # nmos row
+    for name, x, w, l, drain, gate, source in OK_NMOS:
+        mos = Mos(cell, "n", x, snap(OK_NMOS_TOP - w), w, l)
+        bar_x, bar_y = bar_centre(mos)
+        if gate == "vss":
+            cell.box(M1, mos.sd[0] - 0.115, mos.y1 - 0.2, mos.bar()[0] + 0.3, mos.bar()[3] - 0.02)
+        else:
+            tie("nmos_gate", gate, bar_x, bar_y)
+        for column, net in ((mos.sd[0], source), (mos.sd[1], drain)):
+            if net == "vss":
+                vline(cell, M1, column, mos.y0, OK_PTAP_Y + 0.2, 0.23)
+            else:
+                tie("nmos_sd", net, column, mos.y0 + 0.1)
+    first, last = OK_NMOS[0][1], OK_NMOS[-1][1] + 2.58
+    cell.box(NSDM, first - 0.125, OK_NMOS_TOP - 1.125, last + 0.125, OK_NMOS_TOP + 0.125)
+    tap_strip(cell, "p", first - 0.3, OK_PTAP_Y, last + 0.1, OK_PTAP_Y + TAP_H)
+
+    # pmos well
+    pfirst, plast = OK_PMOS[0][1], OK_PMOS[-1][1] + 0.73
+    cell.box(NWELL, pfirst - 0.5, tracks["pmos_gate"][OK_PMOS_GATES[-1]] - 0.6, plast + 0.5, OK_NTAP_Y + TAP_H + 0.6)
+    tap_strip(cell, "n", pfirst - 0.2, OK_NTAP_Y, plast + 0.2, OK_NTAP_Y + TAP_H)
+    for name, x, w, l, drain, gate, source in OK_PMOS:
+        mos = Mos(cell, "p", x, OK_PMOS_BOTTOM, w, l, gate="bottom")
+        bar_x, bar_y = bar_centre(mos, "bottom")
+        if gate == "vdd":
+            cell.box(M1, mos.sd[0] - 0.115, mos.bar("bottom")[1] + 0.02, mos.bar("bottom")[0] + 0.3, mos.y0 + 0.2)
+        else:
+            tie("pmos_gate", gate, bar_x, bar_y)
+        for column, net in ((mos.sd[0], source), (mos.sd[1], drain)):
+            if net == "vdd":
+                vline(cell, M1, column, mos.y1, OK_NTAP_Y + 0.2, 0.23)
+            else:
+                tie("pmos_sd", net, column, mos.y1 - 0.1)
+    cell.box(PSDM, pfirst - 0.125, OK_PMOS_BOTTOM - 0.125, plast + 0.125, OK_PMOS_BOTTOM + 2.125)
+
+    # taps into the region: the two replica taps from the bottom jumpers of
+    # the field, and hold down a met3 column from the foot of its line
+    for net in ("drop_rep_11",):
+        x, y = ends[net]
+        vline(cell, M2, x, y, tracks["nmos_gate"][net])
+        spans["nmos_gate", net].append(x)
+    x = OK_OUTSIDE_X["hold"]
+    stack(cell, x, PULL_Y + 0.2, M2, M3)
+    vline(cell, M3, x, PULL_Y + 0.2, tracks["nmos_gate"]["hold"])
+    stack(cell, x, tracks["nmos_gate"]["hold"], M2, M3)
+    spans["nmos_gate", "hold"].append(x)
+
+    # straps and spines carried down to their tracks
+    for band, net in (("nmos_gate", "ibias_det"), ("pmos_gate", "en"), ("nmos_gate", "enb"), ("pmos_gate", "enb")):
+        x = OK_OUTSIDE_X[net]
+        stack(cell, x, tracks[band][net], M2, M3)
+        spans[band, net].append(x)
+    vline(cell, M3, STRAP["ibias_det"], tracks["nmos_gate"]["ibias_det"], 0.5, STRAP_W)
+    vline(cell, M3, STRAP["en"], tracks["pmos_gate"]["en"], 0.5, STRAP_W)
+    vline(cell, M3, RIGHT_SPINE["enb"], tracks["pmos_gate"]["enb"], LOGIC_Y["inv"] + 0.25, SPINE_W)
+
+    # joins between bands
+    for net, x in OK_JOIN_X.items():
+        ys = [tracks[band][net] for band in tracks if net in tracks[band] and spans[band, net]]
+        for band in tracks:
+            if net in tracks[band] and spans[band, net]:
+                stack(cell, x, tracks[band][net], M2, M3)
+                spans[band, net].append(x)
+        vline(cell, M3, x, min(ys), max(ys))
+    cell.label(M3, "amp_ok", OK_JOIN_X["amp_ok"], tracks["pmos_sd"]["amp_ok"])
+
+    for (band, net), xs in spans.items():
+        if len(xs) > 1:
+            hline(cell, M2, min(xs) - 0.15, max(xs) + 0.15, tracks[band][net])
+
+    # supplies out to the spines
+    y = OK_PTAP_Y + TAP_H / 2
+    stack(cell, last - 0.3, y, M1, M2)
+    hline(cell, M2, last - 0.3, RIGHT_SPINE["vss"], y)
+    stack(cell, RIGHT_SPINE["vss"], y, M2, M3)
+    vline(cell, M3, RIGHT_SPINE["vss"], y, TAP_Y["bottom"], SPINE_W)
+    y = OK_NTAP_Y + TAP_H / 2
+    stack(cell, plast - 0.3, y, M1, M2)
+    hline(cell, M2, plast - 0.3, RIGHT_SPINE["vdd"], y)
+    stack(cell, RIGHT_SPINE["vdd"], y, M2, M3)
+    vline(cell, M3, RIGHT_SPINE["vdd"], y, PAIR_TRACK["vdd"], SPINE_W)

@@ -221,19 +221,20 @@ def test_powerup_garbled(tmp_path):
     assert status != 0 and not values
 
 
-def restart_case(folder, bad_cycles=5, bad_duty=0.62, stress=(0.8, 1.2), vdd=1.8, gate_after=0.0):
-    """en low from 2 us to 3 us; after en rises the clock runs bad_cycles
-    cycles at bad_duty, then 50%. stress is the gate-source swing of the
-    follower and of the comparator while disabled; gate_after lifts the
-    follower gate for 1 us after en rises, over a grounded drain."""
+def restart_case(folder, bad_cycles=5, bad_duty=0.62, stress=(0.8, 1.2), vdd=1.8, gate_after=0.0, held=0.0):
+    """en low from 2 us to 3 us; after en rises the clock is held low for
+    `held`, then runs bad_cycles cycles at bad_duty, then 50%. stress is the
+    gate-source swing of the follower and of the comparator while disabled;
+    gate_after lifts the follower gate for 1 us after en rises, over a
+    grounded drain."""
     step = 0.2e-9
     time = np.arange(0, 10e-6, step)
     off, on = 2e-6, 3e-6
     en = np.where((time > off) & (time < on), 0.0, vdd)
     period = 100e-9
-    phase = (time - on) / period
+    phase = (time - on - held) / period
     duty = np.where(phase < bad_cycles, bad_duty, 0.5)
-    clk = np.where(((phase % 1) < duty) & (time > on), vdd, 0.0)
+    clk = np.where(((phase % 1) < duty) & (phase > 0), vdd, 0.0)
     clk[time <= off] = np.where(((time[time <= off] / period) % 1) < 0.5, vdd, 0.0)
     ring = np.sin(2 * math.pi * time / period)
     lift = np.where((time > on) & (time < on + 1e-6), gate_after, 0.0)
@@ -263,6 +264,32 @@ def test_restart_good_from_the_start(tmp_path):
     status, values, error = run("post_restart.py", tmp_path)
     assert status == 0, error
     assert values["settle_us"] < 0.01
+    assert values["release_us"] < 0.001
+
+
+def test_restart_held_release(tmp_path):
+    restart_case(tmp_path, bad_cycles=0, held=1.2345e-6)
+    status, values, error = run("post_restart.py", tmp_path)
+    assert status == 0, error
+    # a clock held low until a whole first pulse never has a bad cycle
+    assert values["release_us"] == pytest.approx(1.2345, abs=0.001)
+    assert values["settle_us"] == 0
+
+
+def test_restart_held_release_with_runt(tmp_path):
+    # a first pulse of 20 ns after the release is one bad cycle
+    restart_case(tmp_path, bad_cycles=1, bad_duty=0.2, held=1.2345e-6)
+    status, values, error = run("post_restart.py", tmp_path)
+    assert status == 0, error
+    assert values["release_us"] == pytest.approx(1.2345, abs=0.001)
+    assert values["settle_us"] == pytest.approx(1.3345, abs=0.001)
+
+
+def test_restart_release_needs_cycles(tmp_path):
+    # a release too late to leave 51 cycles in the record gives no figure
+    restart_case(tmp_path, bad_cycles=0, held=2.5e-6)
+    status, values, _ = run("post_restart.py", tmp_path)
+    assert status != 0 and "release_us" not in values
 
 
 @pytest.mark.parametrize("stress", [(0.6, 1.0), (2.2, 0.2)])
@@ -317,4 +344,102 @@ def test_restart_garbled(tmp_path):
 
 def test_restart_missing(tmp_path):
     status, values, _ = run("post_restart.py", tmp_path)
+    assert status != 0 and not values
+
+
+def qualify_case(folder, duty=0.47, gated=True, cut_last=False, ready=True, vdd=1.8):
+    """xin swings from 1 mV up to 0.55 V in 100 cycles from 2 us, holds for
+    30 and falls back in 100; clk_ready and amp_ok follow the swing above
+    0.3 V rising and 0.2 V falling. A gated clock starts on the first whole
+    pulse after clk_ready and stops after the last whole one; cut_last ends
+    the last pulse after 20 ns."""
+    period = 100e-9
+    time = np.arange(0, 28e-6, 1e-9)
+    swing = np.interp(time, [0, 2e-6, 12e-6, 15e-6, 25e-6, 28e-6], [1e-3, 1e-3, 0.55, 0.55, 1e-3, 1e-3])
+    xin = 0.5 + 0.5 * swing * np.sin(2 * math.pi * time / period)
+    on_at = np.interp(0.3, swing[time < 13e-6], time[time < 13e-6])
+    late = time > 13e-6
+    off_at = np.interp(-0.2, -swing[late], time[late])
+    ready_wave = np.where((time > on_at) & (time < off_at) & ready, vdd, 0.0)
+    phase = time / period
+    clk = np.where((phase % 1) < duty, vdd, 0.0)
+    if gated:
+        first = math.ceil(on_at / period) * period
+        last = math.floor(off_at / period) * period
+        clk[(time < first) | (time >= last)] = 0.0
+        if cut_last:
+            clk[(time >= last) & (time < last + 20e-9)] = vdd
+    en = np.where(time > 0.5e-6, vdd, 0.0)
+    columns = []
+    for wave in (en, xin, clk, ready_wave, ready_wave, np.full_like(time, vdd)):
+        columns += [time, wave]
+    np.savetxt(folder / "qualify.dat", np.column_stack(columns), fmt="%.9e")
+    return on_at, off_at, period
+
+
+def test_qualify_clean_release(tmp_path):
+    on_at, off_at, period = qualify_case(tmp_path)
+    status, values, error = run("post_qualify.py", tmp_path)
+    assert status == 0, error
+    assert values["period_ns"] == pytest.approx(100, abs=0.01)
+    assert values["early_edges"] == 0
+    assert values["short_pulses"] == 0
+    # the first whole pulse starts within a cycle of the 0.3 V crossing
+    assert 0.3 <= values["release_pp"] <= 0.3 + 0.0055 + 0.002
+    assert values["release_us"] == pytest.approx(math.ceil(on_at / period) * 0.1 - 0.5, abs=0.001)
+    assert values["last_pulse_pct"] == pytest.approx(47, abs=0.05)
+    assert values["ready_falls"] == 1
+    # on the way down the period before an edge swings up to one cycle's fall more
+    assert 0.2 <= values["ready_fall_pp"] <= 0.2 + 0.0055
+    assert values["edges_after_ready"] == 0
+    assert values["end_high"] == 0
+    assert values["amp_ok_rise_pp"] == pytest.approx(0.3, abs=0.003)
+    assert 0.2 <= values["amp_ok_fall_pp"] <= 0.2 + 0.0055
+
+
+def test_qualify_ungated_clock(tmp_path):
+    on_at, off_at, period = qualify_case(tmp_path, gated=False)
+    status, values, error = run("post_qualify.py", tmp_path)
+    assert status == 0, error
+    # every rise after the first high phase and every fall until clk_ready rises
+    expected = math.ceil(on_at / period) - 1 + math.ceil(on_at / period - 0.47)
+    assert values["early_edges"] == expected
+    assert values["edges_after_ready"] > 0
+
+
+def test_qualify_cut_last_pulse(tmp_path):
+    qualify_case(tmp_path, cut_last=True)
+    status, values, error = run("post_qualify.py", tmp_path)
+    assert status == 0, error
+    assert values["last_pulse_pct"] == pytest.approx(20, abs=0.05)
+    assert values["short_pulses"] == 1
+
+
+def test_qualify_short_duty(tmp_path):
+    on_at, off_at, period = qualify_case(tmp_path, duty=0.42)
+    status, values, error = run("post_qualify.py", tmp_path)
+    assert status == 0, error
+    # every high pulse is short, and no low gap is
+    pulses = math.floor(off_at / period) - math.ceil(on_at / period)
+    assert values["short_pulses"] == pulses
+    assert values["last_pulse_pct"] == pytest.approx(42, abs=0.05)
+
+
+def test_qualify_never_ready_fails(tmp_path):
+    qualify_case(tmp_path, ready=False)
+    status, values, error = run("post_qualify.py", tmp_path)
+    assert status != 0 and not values and "never rises" in error
+
+
+def test_qualify_garbled(tmp_path):
+    qualify_case(tmp_path)
+    text = (tmp_path / "qualify.dat").read_text().splitlines()
+    text[100] = text[100][:40]
+    (tmp_path / "qualify.dat").write_text("\n".join(text))
+    status, values, _ = run("post_qualify.py", tmp_path)
+    assert status != 0 and not values
+
+
+def test_qualify_missing(tmp_path):
+    status, values, _ = run("post_qualify.py", tmp_path)
     assert status != 0 and not values
