@@ -119,7 +119,7 @@ xdrop_rep_23 drop_rep_22 shift vss sky130_fd_pr__res_high_po w=0.35 l=63.48
 * amp_ok
 * hold is compared with the replica string 11 bars down, so the threshold
 * follows the same ibias_det and res_high_po as the regulation offset. The
-* reference side has five units against one, which takes nvt ln 5 off that
+* reference side has six units against one, which takes nvt ln 6 off that
 * offset: the detector reads more per volt of swing when cold, and this keeps
 * the release near 0.3 vpp from ss_cold to ff_hot.
 xok_tail_1 ok_tail ibias_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units, about 1 uA in all
@@ -127,11 +127,12 @@ xok_tail_2 ok_tail ibias_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=
 xok_tail_3 ok_tail ibias_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xok_tail_4 ok_tail ibias_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xok_sense ok_mirror hold ok_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak inversion, one unit of the ratio
-xok_ref_1 ok_low drop_rep_11 ok_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five units as the sense unit, so the ratio holds over corners
+xok_ref_1 ok_low drop_rep_11 ok_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ six units as the sense unit, so the ratio holds over corners
 xok_ref_2 ok_low drop_rep_11 ok_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xok_ref_3 ok_low drop_rep_11 ok_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xok_ref_4 ok_low drop_rep_11 ok_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xok_ref_5 ok_low drop_rep_11 ok_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xok_ref_6 ok_low drop_rep_11 ok_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xok_mirror ok_mirror ok_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so the 1:1 copy holds at 1 uA
 xok_load ok_low ok_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -143,7 +144,7 @@ xok_park_low ok_low en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as
 
 * hysteresis: once amp_ok is high a current of about a third of the tail
 * pulls ok_low, so hold must come back by about nvt ln 2 before amp_ok falls
-xok_hyst ok_hyst ibias_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorter than a tail unit, so amp_ok falls under 0.7 of its rising swing at -40 C
+xok_hyst ok_hyst ibias_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a little shorter than a tail unit, so amp_ok falls under 0.7 of its rising swing at -40 C
 xok_hyst_sw ok_low amp_ok ok_hyst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, little kick onto ok_low
 
 * nor of ok_low and enb

@@ -700,25 +700,26 @@ OK_TOP = -0.3
 OK_JOIN_X = {"ok_mirror": 75.0, "ok_low": 75.8, "amp_ok": 76.6}
 OK_OUTSIDE_X = {"ibias_det": STRAP["ibias_det"], "en": STRAP["en"], "enb": RIGHT_SPINE["enb"], "hold": DRAIN_LINE["hold"]}
 
-# (name, x, w, l, drain, gate, source); the sense unit sits among its five
-# ratio units with a dummy at each end, the mirror pair between dummies
+# (name, x, w, l, drain, gate, source); the sense unit sits at the centroid
+# of its six ratio units with a dummy at each end, the mirror pair between dummies
 OK_NMOS = [
     ("hyst_sw", 1.0, 0.42, 0.15, "ok_low", "amp_ok", "ok_hyst"),
     ("nor_na", 2.25, 0.5, 0.15, "amp_ok", "ok_low", "vss"),
     ("nor_nb", 3.5, 0.5, 0.15, "amp_ok", "enb", "vss"),
-    ("hyst", 4.8, 1.0, 6.0, "ok_hyst", "ibias_det", "vss"),
-    ("tail_1", 11.9, 1.0, 8.0, "ok_tail", "ibias_det", "vss"),
-    ("tail_2", 20.98, 1.0, 8.0, "ok_tail", "ibias_det", "vss"),
-    ("tail_3", 30.06, 1.0, 8.0, "ok_tail", "ibias_det", "vss"),
-    ("tail_4", 39.14, 1.0, 8.0, "ok_tail", "ibias_det", "vss"),
-    ("dummy_a", 48.3, 1.0, 2.0, "vss", "vss", "vss"),
-    ("ref_1", 51.38, 1.0, 2.0, "ok_low", "drop_rep_11", "ok_tail"),
-    ("ref_2", 54.46, 1.0, 2.0, "ok_low", "drop_rep_11", "ok_tail"),
-    ("sense", 57.54, 1.0, 2.0, "ok_mirror", "hold", "ok_tail"),
-    ("ref_3", 60.62, 1.0, 2.0, "ok_low", "drop_rep_11", "ok_tail"),
-    ("ref_4", 63.7, 1.0, 2.0, "ok_low", "drop_rep_11", "ok_tail"),
-    ("ref_5", 66.78, 1.0, 2.0, "ok_low", "drop_rep_11", "ok_tail"),
-    ("dummy_b", 69.86, 1.0, 2.0, "vss", "vss", "vss"),
+    ("hyst", 4.8, 1.0, 7.0, "ok_hyst", "ibias_det", "vss"),
+    ("tail_1", 12.9, 1.0, 8.0, "ok_tail", "ibias_det", "vss"),
+    ("tail_2", 21.98, 1.0, 8.0, "ok_tail", "ibias_det", "vss"),
+    ("tail_3", 31.06, 1.0, 8.0, "ok_tail", "ibias_det", "vss"),
+    ("tail_4", 40.14, 1.0, 8.0, "ok_tail", "ibias_det", "vss"),
+    ("dummy_a", 49.3, 1.0, 2.0, "vss", "vss", "vss"),
+    ("ref_1", 52.38, 1.0, 2.0, "ok_low", "drop_rep_11", "ok_tail"),
+    ("ref_2", 55.46, 1.0, 2.0, "ok_low", "drop_rep_11", "ok_tail"),
+    ("ref_3", 58.54, 1.0, 2.0, "ok_low", "drop_rep_11", "ok_tail"),
+    ("sense", 61.62, 1.0, 2.0, "ok_mirror", "hold", "ok_tail"),
+    ("ref_4", 64.7, 1.0, 2.0, "ok_low", "drop_rep_11", "ok_tail"),
+    ("ref_5", 67.78, 1.0, 2.0, "ok_low", "drop_rep_11", "ok_tail"),
+    ("ref_6", 70.86, 1.0, 2.0, "ok_low", "drop_rep_11", "ok_tail"),
+    ("dummy_b", 73.94, 1.0, 2.0, "vss", "vss", "vss"),
 ]
 OK_PMOS = [
     ("dummy_c", 48.3, 1.0, 2.0, "vdd", "vdd", "vdd"),
