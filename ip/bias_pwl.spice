@@ -9,17 +9,29 @@ xinv_en_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 xvgs_pdiode vgs_pg vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ wide unit keeps vsg near 1.2 V at ss, -40 C
 xvgs_pload vgs_x vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xvgs_pres vgs_y vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xvgs_ref vgs_x vgs_y vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near its zero-tc point, vgs about 0.67 V
-xvgs_drive vgs_pg vgs_x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ low gm sets the loop bandwidth
-* about 400 kohm in eight bars of 49.75 um, vgs/r of 1.7 uA
-xvgs_r1 vgs_y vgs_r1 vss sky130_fd_pr__res_high_po w=0.35 l=49.75
-xvgs_r2 vgs_r1 vgs_r2 vss sky130_fd_pr__res_high_po w=0.35 l=49.75
-xvgs_r3 vgs_r2 vgs_r3 vss sky130_fd_pr__res_high_po w=0.35 l=49.75
-xvgs_r4 vgs_r3 vgs_r4 vss sky130_fd_pr__res_high_po w=0.35 l=49.75
-xvgs_r5 vgs_r4 vgs_r5 vss sky130_fd_pr__res_high_po w=0.35 l=49.75
-xvgs_r6 vgs_r5 vgs_r6 vss sky130_fd_pr__res_high_po w=0.35 l=49.75
-xvgs_r7 vgs_r6 vgs_r7 vss sky130_fd_pr__res_high_po w=0.35 l=49.75
-xvgs_r8 vgs_r7 vss vss sky130_fd_pr__res_high_po w=0.35 l=49.75
+* the reference is a stack of eight minimum-width short nfets, whose threshold moves about three times
+* as far over process as a wide long one's, so ivgs is nearly as high at ss with res high as at ff with res low
+xvgs_ref1 vgs_x vgs_y vgs_st1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ vgs about 0.96 V at 1.7 uA, close to its zero-tc point
+xvgs_ref2 vgs_st1 vgs_y vgs_st2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xvgs_ref3 vgs_st2 vgs_y vgs_st3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xvgs_ref4 vgs_st3 vgs_y vgs_st4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xvgs_ref5 vgs_st4 vgs_y vgs_st5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xvgs_ref6 vgs_st5 vgs_y vgs_st6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xvgs_ref7 vgs_st6 vgs_y vgs_st7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xvgs_ref8 vgs_st7 vgs_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xvgs_drive vgs_pg vgs_x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ low gm sets the loop bandwidth; at l=8 the short reference overshot 80% after en
+* about 560 kohm in eleven bars of 50 um, vgs/r of 1.7 uA
+xvgs_r1 vgs_y vgs_r1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvgs_r2 vgs_r1 vgs_r2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvgs_r3 vgs_r2 vgs_r3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvgs_r4 vgs_r3 vgs_r4 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvgs_r5 vgs_r4 vgs_r5 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvgs_r6 vgs_r5 vgs_r6 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvgs_r7 vgs_r6 vgs_r7 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvgs_r8 vgs_r7 vgs_r8 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvgs_r9 vgs_r8 vgs_r9 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvgs_r10 vgs_r9 vgs_r10 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xvgs_r11 vgs_r10 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 * miller cap across the reference device; without it the loop rings because the mirror gate carries about 4 pF
 xvgs_cc vgs_x vgs_y sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
 
@@ -62,7 +74,8 @@ xconst_pptat pwl_g ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32
 xpwl_pdiode pwl_g pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xpwl_hold pwl_g release vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch only
 xpunit_dummy1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ ends of the unit rows
-xpunit_dummy2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=19.6 l=4 nf=4 ad=4.263 as=4.263 pd=31.14 ps=31.14 $ ends of the output rows
+xpunit_dummy2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=15.36 l=4 nf=4 ad=3.34 as=3.34 pd=24.8 ps=24.8 $ ends of the first output rows
+xpunit_dummy3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ ends of the second output rows
 
 * release
 * pwl_g is held at vdd until ivgs/4 exceeds iptat/8, because a ptat loop that wins the start-up race would
@@ -72,12 +85,30 @@ xrel_n release copy_g vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.4
 xrel_off release enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * outputs
-xout_vgs iref vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=53.8 l=4 nf=12 ad=7.804 as=10.41 pd=57.28 ps=76.38 $ 3.36 units, flat part of iref
-xout_ptat iref ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=53.8 l=4 nf=12 ad=7.804 as=10.41 pd=57.28 ps=76.38
-xout_pwl iref pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=58.8 l=4 nf=12 ad=11.37 as=8.526 pd=83.04 ps=62.28 $ 3.68 units, sets the slope above the breakpoint
-xdet_vgs ibias_det vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.54 l=4 nf=3 ad=2.23 as=2.23 pd=16.545 ps=16.545 $ 0.72 units, 2 uA flat
-xdet_ptat ibias_det ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.54 l=4 nf=3 ad=2.23 as=2.23 pd=16.545 ps=16.545
-xslice_vgs islice vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 4 units, flat, for the slicer
+xout_vgs iref vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=40.32 l=4 nf=10 ad=5.85 as=7.02 pd=44.2 ps=53.0 $ 2.52 units; ff, 85 C, 1.98 V reads about 750 ohm before extraction
+xout_ptat iref ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=46.08 l=4 nf=12 ad=6.68 as=7.79 pd=50.4 ps=58.8 $ 2.88 units
+xout_pwl iref pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=92.16 l=4 nf=24 ad=13.36 as=13.92 pd=99.3 ps=103.5 $ 5.76 units, steep above the breakpoint, so the cap below holds the hot current at ff
+xdet_vgs ibias_det vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.52 l=4 nf=3 ad=2.23 as=2.23 pd=16.5 ps=16.5 $ 0.72 units, 2 uA flat
+xdet_ptat ibias_det ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.52 l=4 nf=3 ad=2.23 as=2.23 pd=16.5 ps=16.5
+xslice_vgs islice vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 4 units of ivgs, 6.4 to 7.2 uA at ss and 6.8 to 7.8 uA at ff
+
+* cap on the total
+* cap takes a third of the ptat and pwl shares in and 1.3 ivgs out, and 2.88 times its excess
+* leaves iref, so iref is at most about 6.3 ivgs. ivgs comes from the short reference and is nearly
+* the same at ss and ff, while the ptat and pwl shares follow 1/r, so the cap holds the hot current
+* at ff and stays just above it at ss and tt.
+xcap_pptat cap ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xcap_ppwl1 cap pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xcap_ppwl2 cap pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xcap_dummy1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.145 as=0.29 pd=1.29 ps=2.58 $ row ends, off
+xcap_dummy2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xcap_dummy3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.042 l=4 ad=0.151 as=0.302 pd=1.33 ps=2.67
+xcap_dummy4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.042 l=4 ad=0.151 as=0.302 pd=1.33 ps=2.67
+xcap_nsink cap vgs_x vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=16 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ 1.3 times xvgs_drive, which carries ivgs, so the cap is about 6.3 ivgs
+xcap_ndiode cap cap vss vss sky130_fd_pr__nfet_01v8 w=2.084 l=4 nf=2 ad=0.302 as=0.302 pd=2.67 ps=2.67 $ the sinks are 2.88 times this, the outputs' 0.96
+xcap_sink1 iref cap vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short, so the cap node follows the breakpoint current as it is released
+xcap_sink2 iref cap vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcap_sink3 iref cap vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vgs start-up
 xvgs_su_pull1 vgs_su_mid1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.0725 as=0.145 pd=0.79 ps=1.58 $ three in series, 0.2 uA bleed
@@ -93,8 +124,10 @@ xptat_su_pull ptat_su vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 
 xptat_su_sense ptat_su ptat_g vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xptat_su_kick ptat_pg ptat_su ptat_su_lim vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.0725 pd=1.58 ps=0.79 $ switch only
 * kick limited to about 0.3 uA, below the ptat current at ss, -40 C, to avoid an overshoot of iref
-xptat_su_limit1 ptat_su_lim vgs_x ptat_su_lim2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.0725 as=0.0725 pd=0.79 ps=0.79 $ 1/5 of the drive device
-xptat_su_limit2 ptat_su_lim2 vgs_x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.0725 as=0.145 pd=0.79 ps=1.58
+xptat_su_limit1 ptat_su_lim vgs_x ptat_su_lim2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.0725 as=0.0725 pd=0.79 ps=0.79 $ four in series, 1/5 of the drive device
+xptat_su_limit2 ptat_su_lim2 vgs_x ptat_su_lim3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xptat_su_limit3 ptat_su_lim3 vgs_x ptat_su_lim4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xptat_su_limit4 ptat_su_lim4 vgs_x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.0725 as=0.145 pd=0.79 ps=1.58
 xptat_su_off ptat_su enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * disable clamps

@@ -14,9 +14,12 @@ DEVICES = {
     "const_pvgs": ("pwl_g", "vgs_pg", "vdd", 4),
     "const_pptat": ("pwl_g", "ptat_pg", "vdd", 4),
     "pwl_pdiode": ("pwl_g", "pwl_g", "vdd", 4),
+    "cap_pptat": ("cap", "ptat_pg", "vdd", 4),
+    "cap_ppwl": ("cap", "pwl_g", "vdd", 4),
     "out_vgs": ("iref", "vgs_pg", "vdd", 4),
     "out_ptat": ("iref", "ptat_pg", "vdd", 4),
     "out_pwl": ("iref", "pwl_g", "vdd", 4),
+    "slice_vgs": ("islice", "vgs_pg", "vdd", 4),
     "det_vgs": ("ibias_det", "vgs_pg", "vdd", 4),
     "det_ptat": ("ibias_det", "ptat_pg", "vdd", 4),
     "punit_dummy": (None, "vdd", None, 4),
@@ -30,27 +33,40 @@ DEVICES = {
     "vgs_off_p": ("vgs_pg", "en", "vdd", 0.5),
     "ptat_off_p": ("ptat_pg", "en", "vdd", 0.5),
     "inv_en_p": ("enb", "en", "vdd", 0.15),
-    # ratio pair and copy mirror
+    # ratio pair, copy mirror and cap
     "ptat_unit": ("ptat_g", "ptat_g", "vss", 4),
     "ptat_ratio": ("ptat_pg", "ptat_g", "ptat_s", 4),
     "ptat_dummy": (None, "vss", None, 4),
     "copy_ndiode": ("copy_g", "copy_g", "vss", 12),
     "copy_nsink": ("pwl_g", "copy_g", "vss", 12),
     "copy_dummy": (None, "vss", None, 12),
+    "cap_ndiode": ("cap", "cap", "vss", 4),
+    "cap_sink": ("iref", "cap", "vss", 4),
+    "cap_dummy": (None, "vss", None, 4),
     # nmos start-up, release, reference and switches
     "vgs_su_sense": ("vgs_su", "vgs_y", "vss", 1),
     "vgs_su_off": ("vgs_su", "enb", "vss", 0.5),
     "vgs_su_kick": ("vgs_pg", "vgs_su", "vss", 20),
-    "ptat_su_limit2": ("ptat_su_lim2", "vgs_x", "vss", 20),
+    "ptat_su_limit4": ("ptat_su_lim4", "vgs_x", "vss", 20),
+    "ptat_su_limit3": ("ptat_su_lim3", "vgs_x", "ptat_su_lim4", 20),
+    "ptat_su_limit2": ("ptat_su_lim2", "vgs_x", "ptat_su_lim3", 20),
     "ptat_su_limit1": ("ptat_su_lim", "vgs_x", "ptat_su_lim2", 20),
     "ptat_su_kick": ("ptat_pg", "ptat_su", "ptat_su_lim", 1),
     "ptat_su_off": ("ptat_su", "enb", "vss", 0.5),
     "ptat_su_sense": ("ptat_su", "ptat_g", "vss", 1),
     "rel_off": ("release", "enb", "vss", 0.5),
     "rel_n": ("release", "copy_g", "vss", 12),
+    "cap_nsink": ("cap", "vgs_x", "vss", 16),
     "inv_en_n": ("enb", "en", "vss", 0.15),
-    "vgs_drive": ("vgs_pg", "vgs_x", "vss", 8),
-    "vgs_ref": ("vgs_x", "vgs_y", "vss", 2),
+    "vgs_drive": ("vgs_pg", "vgs_x", "vss", 16),
+    "vgs_ref1": ("vgs_x", "vgs_y", "vgs_st1", 0.15),
+    "vgs_ref2": ("vgs_st1", "vgs_y", "vgs_st2", 0.15),
+    "vgs_ref3": ("vgs_st2", "vgs_y", "vgs_st3", 0.15),
+    "vgs_ref4": ("vgs_st3", "vgs_y", "vgs_st4", 0.15),
+    "vgs_ref5": ("vgs_st4", "vgs_y", "vgs_st5", 0.15),
+    "vgs_ref6": ("vgs_st5", "vgs_y", "vgs_st6", 0.15),
+    "vgs_ref7": ("vgs_st6", "vgs_y", "vgs_st7", 0.15),
+    "vgs_ref8": ("vgs_st7", "vgs_y", "vss", 0.15),
     "vgs_off_x": ("vgs_x", "enb", "vss", 0.5),
     "vgs_off_y": ("vgs_y", "enb", "vss", 0.5),
     "ptat_off_n": ("ptat_g", "enb", "vss", 0.5),
@@ -273,27 +289,32 @@ class Channel:
 
 # pmos array
 # Two unit rows (fingers of 4 um, one finger pair of every device in each row)
-# and two output rows are point-symmetric about the centre of the array at
-# (0, 0): the B rows are the A rows turned 180 degrees, so every device has
-# its centroid at the centre, where the three diodes sit. The detector copies
-# have three fingers each, so the middle island of the output rows swaps them
-# between the rows.
+# and two pairs of output rows are point-symmetric about the centre of the
+# array at (0, 0): the B rows are the A rows turned 180 degrees, so every
+# device has its centroid at the centre, where the three diodes sit. The
+# detector copies have three fingers each, so the middle island of the first
+# output rows swaps them between the rows. The first output rows face the
+# unit rows across the gate channel; the second face the first across the
+# drain channel, with their gates on the far side.
 # Keep every pmos finger of the array at 3 to 5 um, one model bin: a finger
 # of 5.77 um put ibias_det 10% low.
 UNIT_ROW = ["vgs_pres", "ptat_pout", "vgs_pload", "ptat_pdiode", "vgs_pdiode",
-            "pwl_pdiode", "const_pvgs", "copy_pout", "const_pptat"]
-OUT_VP = ["out_vgs", "out_ptat", "out_ptat", "out_vgs", "out_vgs", "out_ptat"]
-OUT_W = {"pwl": 4.9, "vp": 4.485, "det": 3.845}   # 12 x 4.9, 12 x 4.485 and 3 x 3.845 um
+            "pwl_pdiode", "const_pvgs", "copy_pout", "const_pptat", "cap_ppwl", "cap_pptat", "cap_ppwl"]
+SIDE = ["out_pwl", "out_pwl", "out_ptat"] * 3
+OUT_W = {"pd": 3.84, "det": 3.84, "slice": 4.0, "vgs": 4.032}   # 24, 12 and 6 x 3.84, 16 x 4, 10 x 4.032 um
 
 U_Y0 = 3.2
 O_Y0 = 11.0
-U_BUSES = {"vdd": 2.275, "vgs_pg": 1.625, "ptat_pg": 0.975, "pwl_g": 0.325,
-           "vgs_x": -0.325, "vgs_y": -0.975, "ptat_g": -1.625, "copy_g": -2.275}
+O2_Y0 = 18.2
+O2_SHIFT = 2.45         # the second rows' offset, which keeps their leads clear of the first rows'
+U_BUSES = {"vdd": 2.6, "vgs_pg": 1.95, "ptat_pg": 1.3, "pwl_g": 0.65, "cap": 0.0,
+           "vgs_x": -0.65, "vgs_y": -1.3, "ptat_g": -1.95, "copy_g": -2.6}
 GATE_BUSES = {"vgs_pg": 8.45, "ptat_pg": 9.1, "pwl_g": 9.75}
-OUT_BUSES = {"iref": 17.45, "ibias_det": 18.1}
-RING_X, RING_Y = 51.3, 18.8     # inner edges of the n-tap ring
+OUT_BUSES = {"iref": 15.5, "ibias_det": 16.15, "vdd": 16.8, "islice": 17.45}
+GATE2_BUS = 23.4
+RING_X, RING_Y = 58.5, 24.2     # inner edges of the n-tap ring
 GATE_JUMPERS = {"vgs_pg": 42.6, "ptat_pg": 43.6, "pwl_g": 44.6}
-STRAPS = {"iref": -RING_X - 2.1, "ibias_det": -RING_X - 3.3}
+STRAPS = {"iref": -RING_X - 2.1, "ibias_det": -RING_X - 3.3, "islice": -RING_X - 4.5}
 
 
 def alternate(outer, inner, count):
@@ -311,30 +332,40 @@ def unit_row(frame):
     return Island(frame, "p", -width / 2, U_Y0, 4.0, fingers, columns, gate="top")
 
 
-def output_row(frame, det):
-    islands = [
-        ("pwl", ["punit_dummy"] + ["out_pwl"] * 3, ["vdd"] + alternate("vdd", "iref", 3)),
-        ("vp", OUT_VP, alternate("vdd", "iref", 6)),
-        ("det", [det[0], det[1], det[0]], alternate("vdd", "ibias_det", 3)),
-        ("vp", OUT_VP[::-1], alternate("vdd", "iref", 6)),
-        ("pwl", ["out_pwl"] * 3 + ["punit_dummy"], alternate("iref", "vdd", 3) + ["vdd"]),
-    ]
+def place_row(frame, islands, y, gate, shift=0.0):
     gap = 0.34
     total = sum(len(f) * (4 + CUT) + CUT for _, f, _ in islands) + gap * (len(islands) - 1)
-    x = -total / 2
+    x = -total / 2 + shift
     row = []
     for key, fingers, columns in islands:
-        island = Island(frame, "p", x, O_Y0, OUT_W[key], fingers, columns, gate="bottom")
+        island = Island(frame, "p", x, y, OUT_W[key], fingers, columns, gate=gate)
         row.append(island)
         x = island.x1 + gap
     implant(frame, "p", row)
     return row
 
 
+def output_row(frame, det):
+    return place_row(frame, [
+        ("pd", ["punit_dummy"] + SIDE, ["vdd"] + alternate("vdd", "iref", 9)),
+        ("det", [det[0], det[1], det[0]], alternate("vdd", "ibias_det", 3)),
+        ("pd", SIDE[::-1] + ["punit_dummy"], alternate("iref", "vdd", 9) + ["vdd"]),
+    ], O_Y0, "bottom")
+
+
+def output_row2(frame):
+    return place_row(frame, [
+        ("slice", ["punit_dummy"] + ["slice_vgs"] * 4, ["vdd"] + alternate("vdd", "islice", 4)),
+        ("vgs", ["out_vgs"] * 5, alternate("vdd", "iref", 5)),
+        ("slice", ["slice_vgs"] * 4 + ["punit_dummy"], alternate("vdd", "islice", 4) + ["vdd"]),
+    ], O2_Y0, "top", O2_SHIFT)
+
+
 def pmos_array(sheet):
     for frame, det in ((Frame(sheet), ("det_vgs", "det_ptat")), (Frame(sheet, (0, 0)), ("det_ptat", "det_vgs"))):
         units = unit_row(frame)
         outputs = output_row(frame, det)
+        outputs2 = output_row2(frame)
 
         # unit columns down to the shared channel, stepped aside so that the
         # leads of the A and B rows never meet
@@ -361,23 +392,35 @@ def pmos_array(sheet):
                     x -= 0.3
                 island.tie(b, GATE_BUSES[net], x)
             for k, net in enumerate(island.columns):
-                if net == "vdd":
-                    island.exit(k, RING_Y + 0.1, via=False)
+                island.exit(k, OUT_BUSES[net])
+        for island in outputs2:
+            for b, (box, net, device) in enumerate(island.bars):
+                if device == "punit_dummy":
+                    island.tie_side(b, -RING_X if box[0] < 0 else RING_X)
                 else:
-                    island.exit(k, OUT_BUSES[net])
+                    island.tie(b, GATE2_BUS)
+            for k, net in enumerate(island.columns):
+                island.exit(k, OUT_BUSES[net])
 
     for net, y in U_BUSES.items():
         right = {"vdd": RING_X + 0.4, "vgs_x": RING_X + 2.3, "vgs_y": MIM_X - 0.4}.get(net, RING_X - 1)
         segment(sheet, net, y, -RING_X - 0.2, right)
-    via_point(sheet, -RING_X - 0.145, U_BUSES["vdd"], M1, M2)
-    via_point(sheet, RING_X + 0.145, U_BUSES["vdd"], M1, M2)
+    for y in (U_BUSES["vdd"], OUT_BUSES["vdd"], -OUT_BUSES["vdd"]):
+        via_point(sheet, -RING_X - 0.145, y, M1, M2)
+        via_point(sheet, RING_X + 0.145, y, M1, M2)
     for net, y in GATE_BUSES.items():
         segment(sheet, net, y, -RING_X + 1, RING_X - 1)
         segment(sheet, net, -y, -RING_X + 1, RING_X - 1)
-        riser(sheet, GATE_JUMPERS[net], [y, U_BUSES[net], -y])
-    for net, y in OUT_BUSES.items():
-        segment(sheet, net, y, STRAPS["ibias_det"] - 0.3, RING_X - 1)
-        segment(sheet, net, -y, STRAPS["ibias_det"] - 0.3, RING_X - 1)
+        taps = [y, U_BUSES[net], -y] + ([GATE2_BUS, -GATE2_BUS] if net == "vgs_pg" else [])
+        riser(sheet, GATE_JUMPERS[net], taps)
+    segment(sheet, "vgs_pg", GATE2_BUS, -RING_X + 1, RING_X - 1)
+    segment(sheet, "vgs_pg", -GATE2_BUS, -RING_X + 1, RING_X - 1)
+    segment(sheet, "vdd", OUT_BUSES["vdd"], -RING_X - 0.4, RING_X + 0.4)
+    segment(sheet, "vdd", -OUT_BUSES["vdd"], -RING_X - 0.4, RING_X + 0.4)
+    for net in ("iref", "ibias_det", "islice"):
+        y = OUT_BUSES[net]
+        segment(sheet, net, y, STRAPS[net] - 0.3, RING_X - 1)
+        segment(sheet, net, -y, STRAPS[net] - 0.3, RING_X - 1)
         sheet.box(M3, STRAPS[net] - 0.4, -y - 0.6, STRAPS[net] + 0.4, y + 0.6)
         for end in (y, -y):
             via_point(sheet, STRAPS[net], end, M2, M3)
@@ -395,12 +438,13 @@ def pmos_array(sheet):
 # start-up row
 # The pmos start-up devices sit in the well under the array with their gate
 # bars facing down, the nmos ones right below with their bars facing up, so
-# vgs_su, ptat_su and release close on short leads through one channel.
-MP_Y0 = -25.0           # bottom of the pmos start-up diffusions
-NM_TOP = -30.6          # top of the nmos start-up diffusions
-START = -26.2           # first track of the start-up channel
-TAP_A = -35.2           # top of the p-tap under the start-up row
-WELL_BOTTOM = -25.7
+# vgs_su and ptat_su close on short leads through one channel.
+DROP = 5.3              # the rows below sit this much lower than under a one-row output array
+MP_Y0 = -25.0 - DROP    # bottom of the pmos start-up diffusions
+NM_TOP = -30.6 - DROP   # top of the nmos start-up diffusions
+START = -26.2 - DROP    # first track of the start-up channel
+TAP_A = -35.2 - DROP    # top of the p-tap under the start-up row
+WELL_BOTTOM = -25.7 - DROP
 LEFT = -RING_X - 0.5           # left end of the p-taps
 
 
@@ -435,19 +479,21 @@ def startup_rows(sheet):
     for width, fingers, columns, at in (
             (4.0, ["vgs_su_sense"], ["vss", "vgs_su"], None),
             (0.5, ["vgs_su_off", "vgs_su_kick"], ["vgs_su", "vss", "vgs_pg"], None),
-            (0.5, ["ptat_su_limit2", "ptat_su_limit1", "ptat_su_kick"], ["vss", "ptat_su_lim2", "ptat_su_lim", "ptat_pg"], None),
+            (0.5, ["ptat_su_limit2", "ptat_su_limit1", "ptat_su_kick"], ["ptat_su_lim3", "ptat_su_lim2", "ptat_su_lim", "ptat_pg"], None),
             (0.5, ["ptat_su_off"], ["ptat_su", "vss"], None),
             (4.0, ["ptat_su_sense"], ["vss", "ptat_su"], None),
             (1.5, ["rel_n"], ["vss", "release"], None),
             (0.5, ["rel_off"], ["release", "vss"], None),
             (0.5, ["inv_en_n"], ["vss", "enb"], inv_p.x0),
             (0.5, ["vgs_drive"], ["vgs_pg", "vss"], None),
-            (2.0, ["vgs_ref"], ["vgs_x", "vss"], None)):
+            (0.42, [f"vgs_ref{k}" for k in range(1, 9)],
+             ["vgs_x"] + [f"vgs_st{k}" for k in range(1, 8)] + ["vss"], None)):
         island = place("n", at if at is not None else x, width, fingers, columns)
         nmos.append(island)
         x = island.x1 + gap
     sense_v, kick_v, limit, off_p, sense_p, rel_n, rel_off, inv_n, drive, ref = nmos
     limit.join(0, 1)
+    ref.join(0, 7)
     clamps_p.join(0, 1)
     implant(frame, "p", [pull, ptat_pull, rel_p, hold, clamps_p, inv_p])
     implant(frame, "n", nmos)
@@ -470,6 +516,8 @@ def startup_rows(sheet):
     channel.column(kick_v, 0, 0)
     channel.bar(kick_v, 1, 0, -44.6)
     channel.bar(limit, 2, 0)
+    channel.column(limit, 0, 0)
+    channel.add("ptat_su_lim3", 0, LIMIT_RISER)
     channel.column(off_p, 0, 0)
     channel.column(sense_p, 1, 0)
     channel.column(ptat_pull, 1, 0)
@@ -501,7 +549,7 @@ def startup_rows(sheet):
 
     channel.column(limit, 3, 4)
     channel.column(clamps_p, 2, 4)
-    channel.bar(ref, 0, 4, part=1)
+    channel.bar(ref, 0, 4, (ref.bars[0][0][0] + ref.bars[-1][0][2]) / 2 + 0.5, part=1)
 
     channel.column(hold, 1, 5)
     channel.bar(clamps_p, 0, 5)
@@ -527,10 +575,10 @@ def startup_rows(sheet):
 # One row of fingers of 8 um: eight ratio fingers, the two unit fingers in the
 # middle, eight ratio fingers, with dummies at the ends and on both sides of
 # the unit, whose sources differ from the ratio devices'.
-PTAT_TOP = -37.2
-PTAT_G = -36.1              # gate track over the row
-PTAT_TRACKS = {"ptat_g": -45.95, "ptat_pg": -46.6, "ptat_s": -47.25}
-TAP_B = -47.9
+PTAT_TOP = -37.2 - DROP
+PTAT_G = -36.1 - DROP       # gate track over the row
+PTAT_TRACKS = {"ptat_g": -45.95 - DROP, "ptat_pg": -46.6 - DROP, "ptat_s": -47.25 - DROP}
+TAP_B = -47.9 - DROP
 
 
 def ptat_row(sheet):
@@ -567,12 +615,12 @@ def ptat_row(sheet):
 # Two rows of fingers of 3 um about a centre; the lower row is the upper one
 # turned, so the diode's two fingers sit at opposite corners and the three
 # sinks around them share its centroid.
-COPY_X0 = LEFT + 1.3
+COPY_X0 = -50.5
 COPY_X1 = COPY_X0 + 6 * 12.29 + CUT
-COPY_Y1 = -50.1                 # top of the upper row
-COPY_CENTRE = ((COPY_X0 + COPY_X1) / 2, -54.2)
+COPY_Y1 = -50.1 - DROP          # top of the upper row
+COPY_CENTRE = ((COPY_X0 + COPY_X1) / 2, -54.2 - DROP)
 COPY_RISERS = {"pwl_g": COPY_X1 - 1.4, "copy_g": COPY_X1 - 0.6}
-COPY_TRACKS = {"pwl_g": -48.85, "copy_g": -49.5}
+COPY_TRACKS = {"pwl_g": -48.85 - DROP, "copy_g": -49.5 - DROP}
 COPY_SIDE = 38.17               # tap strips this far either side of the centre
 
 
@@ -602,9 +650,9 @@ def copy_rows(sheet):
 
 
 # disable clamps beside the copy mirror
-CLAMP_TOP = -50.6
-CLAMP_ENB = -49.4
-CLAMP_TRACKS = {"vgs_x": -52.0, "vgs_y": -52.65, "ptat_g": -53.3, "copy_g": -53.95}
+CLAMP_TOP = -50.6 - DROP
+CLAMP_ENB = -49.4 - DROP
+CLAMP_TRACKS = {"vgs_x": -52.0 - DROP, "vgs_y": -52.65 - DROP, "ptat_g": -53.3 - DROP, "copy_g": -53.95 - DROP}
 TAP_C = 2 * COPY_CENTRE[1] - TAP_B + 0.29       # top of the bottom p-tap
 
 
@@ -632,11 +680,87 @@ def clamps(sheet):
         riser(sheet, x, [U_BUSES[net], CLAMP_TRACKS[net]])
 
 
+# cap
+# Under the copy mirror, two rows about a centre in the same way: three sink
+# fingers and the diode finger, each row with a dummy at either end, so the
+# diode and the sinks share a centroid. The small sink that sets the cap level
+# copies the vgs loop's drive device and stands alone right of the rows.
+CAP_TAP = TAP_C - 0.29                  # bottom of the p-tap shared with the copy mirror
+CAP_TRACKS = {"iref": CAP_TAP - 0.95, "cap": CAP_TAP - 1.6}
+CAP_Y1 = CAP_TAP - 2.2                  # top of the upper row
+CAP_X0 = COPY_X0
+CAP_GAP = 0.34
+CAP_X1 = CAP_X0 + 4 * 4.29 + CUT + CAP_GAP + 2 * 4.29 + CUT
+CAP_CENTRE = ((CAP_X0 + CAP_X1) / 2, CAP_Y1 - 4.1)
+CAP_SIDE = (CAP_X1 - CAP_X0) / 2 + 1.18
+TAP_D = 2 * CAP_CENTRE[1] - CAP_TAP     # top of the bottom p-tap
+NSINK_X = 38.0
+LIMIT_X = -21.0
+LIMIT_RISER = -22.6
+LIMIT_TRACK = CAP_TAP - 0.4
+CAP_RISER = CAP_X1 - 1.0
+VGS_X_RISER = 40.0
+
+
+def cap_rows(sheet):
+    cx, cy = CAP_CENTRE
+    for frame in (Frame(sheet), Frame(sheet, CAP_CENTRE)):
+        sinks = Island(frame, "n", CAP_X0, CAP_Y1, 1.0, ["cap_dummy", "cap_sink", "cap_sink", "cap_sink"],
+                       ["vss", "vss", "iref", "vss", "iref"], gate="bottom", top=True)
+        diode = Island(frame, "n", sinks.x1 + CAP_GAP, CAP_Y1, 1.042, ["cap_ndiode", "cap_dummy"],
+                       ["cap", "vss", "vss"], gate="bottom", top=True)
+        implant(frame, "n", [sinks, diode])
+        sinks.tie(1, cy)
+        diode.tie(0, cy)
+        sinks.tie_side(0, cx - CAP_SIDE)
+        diode.tie_side(1, cx + CAP_SIDE)
+        for island in (sinks, diode):
+            for k, net in enumerate(island.columns):
+                if net == "vss":
+                    island.exit(k, CAP_TAP + 0.1, via=False)
+                else:
+                    island.exit(k, CAP_TRACKS[net])
+
+    # the level sink, gate down to a track fed from the vgs_x riser
+    frame = Frame(sheet)
+    nsink = Island(frame, "n", NSINK_X, CAP_Y1, 0.65, ["cap_nsink"], ["vss", "cap"], gate="bottom", top=True)
+    nsink.exit(0, CAP_TAP + 0.1, via=False)
+    x_cap = nsink.exit(1, CAP_TRACKS["cap"])
+    gate_y = cy
+    x_gate = nsink.tie(0, gate_y)
+    segment(sheet, "vgs_x", gate_y, min(x_gate, VGS_X_RISER) - 0.2, max(x_gate, VGS_X_RISER) + 0.2)
+    riser(sheet, VGS_X_RISER, [CLAMP_TRACKS["vgs_x"], gate_y])
+
+    # the far half of the ptat kick limiter, in series under the near half in the start-up row
+    far = Island(frame, "n", LIMIT_X, CAP_Y1, 0.5, ["ptat_su_limit3", "ptat_su_limit4"],
+                 ["ptat_su_lim3", "ptat_su_lim4", "vss"], gate="bottom", top=True)
+    far.join(0, 1)
+    x_far = far.exit(0, LIMIT_TRACK)
+    far.exit(2, CAP_TAP + 0.1, via=False)
+    x_bar = far.tie(0, gate_y)
+    segment(sheet, "ptat_su_lim3", LIMIT_TRACK, min(x_far, LIMIT_RISER) - 0.2, max(x_far, LIMIT_RISER) + 0.2)
+    riser(sheet, LIMIT_RISER, [START, LIMIT_TRACK])
+    segment(sheet, "vgs_x", gate_y, x_bar - 0.2, x_gate + 0.2)
+
+    segment(sheet, "cap", cy, CAP_X0, CAP_X1)
+    strap = STRAPS["iref"]
+    for net, y in CAP_TRACKS.items():
+        start = strap - 0.3 if net == "iref" else CAP_X0
+        end = max(CAP_X1, x_cap + 0.2) if net == "cap" else CAP_X1
+        segment(sheet, net, y, start, end)
+        segment(sheet, net, 2 * cy - y, start, CAP_X1)
+    lows = [CAP_TRACKS["iref"], 2 * cy - CAP_TRACKS["iref"]]
+    riser(sheet, strap, [-OUT_BUSES["iref"]] + lows)
+    riser(sheet, CAP_RISER, [U_BUSES["cap"], CAP_TRACKS["cap"], cy, 2 * cy - CAP_TRACKS["cap"]])
+    for x in (cx - CAP_SIDE, cx + CAP_SIDE):
+        tap_piece(sheet, x - 0.145, TAP_D, x + 0.145, CAP_TAP, bottom=True, top=True)
+    tap_piece(sheet, LEFT, TAP_D - 0.29, RES_TAP_X[1] + 0.29, TAP_D)
+
 # resistors
-# Bars of 50 um (ptat_r, three) and 49.75 um (vgs_r, eight) side by side, joined
+# Bars of 50 um (ptat_r, three, and vgs_r, eleven) side by side, joined
 # alternately at the bottom and the top. The top of the array lies under the
 # capacitor's bottom plate, which is vgs_y.
-RES_X = [RING_X + 5.0 + 2.2 * k for k in range(11)]
+RES_X = [RING_X + 5.0 + 2.2 * k for k in range(14)]
 RES_TAP_X = (RES_X[0] - 2.19, RES_X[-1] + 1.6)     # left edges of the side p-taps
 RES_BOTTOM = -57.4
 RES_TAP_TOP = -4.0
@@ -646,7 +770,7 @@ MIM_X, MIM_Y = RING_X + 4.2, -13.4
 
 def resistors(sheet):
     bars = [Resistor(sheet, x, RES_BOTTOM, 0.69, 50.0) for x in RES_X[:3]]
-    bars += [Resistor(sheet, x, RES_BOTTOM, 0.35, 49.75) for x in RES_X[3:]]
+    bars += [Resistor(sheet, x, RES_BOTTOM, 0.35, 50.0) for x in RES_X[3:]]
     for group, end in ((bars[:3], 1), (bars[3:], 0)):
         for a, b in zip(group, group[1:]):
             wire(sheet, M1, [a.ends[end], b.ends[end]], 0.3)
@@ -661,9 +785,10 @@ def resistors(sheet):
     via_point(sheet, x, y, M1, M2)
     bend = MIM_X - 0.8
     wire(sheet, M2, [(x, y), (x, RES_VGS_Y), (bend, RES_VGS_Y), (bend, U_BUSES["vgs_y"])], 0.4)
-    for bar in (bars[2], bars[-1]):
-        x, y = bar.ends[1]
-        wire(sheet, M1, [(x, y), (x, RES_TAP_TOP - 0.1)], 0.3)
+    x, y = bars[2].ends[1]
+    wire(sheet, M1, [(x, y), (x, RES_TAP_TOP - 0.1)], 0.3)
+    x, y = bars[-1].ends[0]
+    wire(sheet, M1, [(x, y), (x, TAP_C - 0.1)], 0.3)
 
     left, right = RES_TAP_X
     tap_piece(sheet, left, TAP_C, left + 0.29, RES_TAP_TOP - 0.29, bottom=True, top=True)
@@ -693,6 +818,7 @@ def draw(layout):
     startup_rows(sheet)
     ptat_row(sheet)
     copy_rows(sheet)
+    cap_rows(sheet)
     clamps(sheet)
     resistors(sheet)
     capacitor(sheet)
