@@ -4,10 +4,10 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: negres drift steady slicer powerup bypass restart model noise logic mc layout merged picture selftest check crossings flow
+.PHONY: negres drift steady slicer qualify powerup bypass restart model noise logic mc layout merged picture selftest check crossings flow
 BLOCKS := pierce_core amp_reg bias_pwl load_caps
 
-negres drift steady slicer powerup bypass restart model noise: merged
+negres drift steady slicer qualify powerup bypass restart model noise: merged
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # mismatch rows: slicer duty and the bias generator's share of negative resistance and drift

@@ -149,12 +149,13 @@ capacitors.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | xin, xout | analog | crystal; xin is the amplifier input |
-| en | input | high enables every current; low leaves clk_out low unless tm_bypass is high |
-| tm_margin | input | high cuts the core current and transconductance to one third (production margin test) |
+| en | input | high enables every current; low leaves clk_out and clk_ready low unless tm_bypass is high |
+| tm_margin | input | high cuts the core current and transconductance to one third and opens the release gate (production margin test) |
 | tm_bypass | input | high routes ext_clk to clk_out, whatever en is; a change while ext_clk runs can give one short pulse |
 | ext_clk | input | external clock for bypass |
-| trim0, trim1, trim2 | input | static load trim, 1 pF a step on each pin; code 100 is nominal |
-| clk_out | output | clock into a sky130_fd_sc_hd buffer |
+| trim0, trim1, trim2 | input | static load trim, 1 pF a step on each pin; code 100 is nominal with 2 pF of board stray on each pin |
+| clk_out | output | clock into a sky130_fd_sc_hd buffer; held low from en until the release, then whole cycles only |
+| clk_ready | output | high once the release gate has opened; low at once when the amplitude is lost or en falls |
 
 ## Use
 
