@@ -301,7 +301,7 @@ class Channel:
 UNIT_ROW = ["vgs_pres", "ptat_pout", "vgs_pload", "ptat_pdiode", "vgs_pdiode",
             "pwl_pdiode", "const_pvgs", "copy_pout", "const_pptat", "cap_ppwl", "cap_pptat", "cap_ppwl"]
 SIDE = ["out_pwl", "out_pwl", "out_ptat"] * 3
-OUT_W = {"pd": 3.84, "det": 3.84, "slice": 4.0, "vgs": 4.032}   # 24, 12 and 6 x 3.84, 16 x 4, 10 x 4.032 um
+OUT_W = {"pd": 3.917, "det": 3.84, "slice": 4.0, "vgs": 4.113}   # 24 and 12 x 3.917, 6 x 3.84, 16 x 4, 10 x 4.113 um
 
 U_Y0 = 3.2
 O_Y0 = 11.0
@@ -705,7 +705,7 @@ VGS_X_RISER = 40.0
 def cap_rows(sheet):
     cx, cy = CAP_CENTRE
     for frame in (Frame(sheet), Frame(sheet, CAP_CENTRE)):
-        sinks = Island(frame, "n", CAP_X0, CAP_Y1, 1.0, ["cap_dummy", "cap_sink", "cap_sink", "cap_sink"],
+        sinks = Island(frame, "n", CAP_X0, CAP_Y1, 1.02, ["cap_dummy", "cap_sink", "cap_sink", "cap_sink"],
                        ["vss", "vss", "iref", "vss", "iref"], gate="bottom", top=True)
         diode = Island(frame, "n", sinks.x1 + CAP_GAP, CAP_Y1, 1.042, ["cap_ndiode", "cap_dummy"],
                        ["cap", "vss", "vss"], gate="bottom", top=True)
