@@ -3,8 +3,8 @@ slicer duty cycle of the released clock into a sky130_fd_sc_hd__buf_2
 
 .param xin_pp=0.6
 
-* the bias settles in the operating point; amp_ok rises at cycle 1.5 and the gate opens two or
-* three falling edges of sliced later, which leaves about 13 released cycles to the end at cycle 17
+* islice and bias_ready settle in the operating point; amp_ok rises at cycle 1.5 and the gate opens
+* two or three falling edges of sliced later, which leaves about 13 released cycles to the end at cycle 17
 vsup vdd 0 {vdd}
 ven en_drive 0 {vdd}
 ren en_drive en 1k
@@ -35,6 +35,8 @@ xbuf_ready clk_ready 0 0 vdd vdd ready_buf sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(buf_out) v(ready_buf)
+* with the default trtol one step can cross a whole clock edge, and the release flops then resolve
+* their races numerically
 .options trtol=1
 tran 0.1n 1.7u 0 0.5n
 wrdata slicer.dat v(buf_out) v(ready_buf)

@@ -7,7 +7,7 @@ xen_buf_n enbuf enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.1
 xen_buf_p enbuf enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias
-xslice_diode islice islice vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ l=2 for about 1% mirror error between units, w for 0.2 V of overdrive at 12 uA
+xslice_diode islice islice vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ w/l 2 keeps every unit in saturation down to rep's 0.34 V at ss_cold
 xslice_off islice enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch only, keeps the mirror off while the bias generator is off
 
 * coupling and bias
@@ -23,7 +23,7 @@ xbias_pass rep_pass en rep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 
 * comparator
 * pmos input over one mirror unit, tripping where cin equals rep
-xcomp_p cout cin vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ w/l 5 at 6 to 12 uA; 5 um2 and the narrow drain keep cout light and the offset near 2 mV
+xcomp_p cout cin vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ small, so cout stays light and both edges fast at 0.27 Vpp; about 4 mV of offset sigma with xrep_p
 xcomp_tail cout islice vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one mirror unit
 xcomp_hold cout en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, leakage only when enabled
 
