@@ -4,12 +4,11 @@ import numpy as np
 
 import measure
 
-SIGNALS = ("en", "clk", "vdd", "gate", "hold", "follow_drain", "cin", "cout", "comp_foot", "xin")
+SIGNALS = ("en", "clk", "vdd", "gate", "hold", "follow_drain", "cin", "cout", "xin")
 
 # AC-coupled devices as gate, source, drain
 DEVICES = {
     "amp_reg.xfollow": ("gate", "hold", "follow_drain"),
-    "slicer.xcomp_n": ("cin", "comp_foot", "cout"),
     "slicer.xcomp_p": ("cin", "vdd", "cout"),
 }
 

@@ -41,14 +41,16 @@ rpace pace 0 1meg
 
 * the record runs 25 us past en for the release, then 51 cycles and two spare
 
-.options method=trap
+* the release flip-flops need their clock edges timed finely, or a long step
+* steps over an edge and the latches resolve the race numerically
+.options method=trap trtol=1
 .control
 save v(en) v(clk_buf) v(xin) v(vdd)
 save v(xdut.xreg.gate) v(xdut.xreg.hold) v(xdut.xreg.follow_drain)
-save v(xdut.xslicer.cin) v(xdut.xslicer.cout) v(xdut.xslicer.comp_foot)
+save v(xdut.xslicer.cin) v(xdut.xslicer.cout)
 tran 1n 80.3u 0 5n
 * steps far under 1 ns, where a switch snaps, need more digits than the default
 set numdgt=16
-wrdata restart.dat v(en) v(clk_buf) v(vdd) v(xdut.xreg.gate) v(xdut.xreg.hold) v(xdut.xreg.follow_drain) v(xdut.xslicer.cin) v(xdut.xslicer.cout) v(xdut.xslicer.comp_foot) v(xin)
+wrdata restart.dat v(en) v(clk_buf) v(vdd) v(xdut.xreg.gate) v(xdut.xreg.hold) v(xdut.xreg.follow_drain) v(xdut.xslicer.cin) v(xdut.xslicer.cout) v(xin)
 .endc
 .end

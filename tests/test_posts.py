@@ -264,11 +264,11 @@ def restart_case(folder, bad_cycles=5, bad_duty=0.62, stress=(0.8, 1.2), vdd=1.8
     signals = {
         "en": en, "clk": clk, "vdd": np.full_like(time, vdd),
         "gate": 0.5 * stress[0] * ring + lift, "hold": np.full_like(time, 0.5 * stress[0]), "follow_drain": np.zeros_like(time),
-        "cin": 0.6 + 0.5 * stress[1] * ring, "cout": np.full_like(time, vdd), "comp_foot": np.full_like(time, 0.6),
+        "cin": 0.6 + 0.5 * stress[1] * ring, "cout": np.full_like(time, vdd),
         "xin": 0.5 + 0.3 * ring,
     }
     columns = []
-    for name in ("en", "clk", "vdd", "gate", "hold", "follow_drain", "cin", "cout", "comp_foot", "xin"):
+    for name in ("en", "clk", "vdd", "gate", "hold", "follow_drain", "cin", "cout", "xin"):
         columns += [time, signals[name]]
     np.savetxt(folder / "restart.dat", np.column_stack(columns))
     return on, period
