@@ -116,7 +116,9 @@ def crystal_deck(setup, state, motional_node_v, freq, cycles=RUN_CYCLES, steps=S
             f"lm m1 m2 {measure.MOTIONAL_L}",
             f"cm m2 xin {measure.MOTIONAL_C}",
             f".ic {ic} v(m2)={motional_node_v:.12g}",
-            ".options method=trap",
+            # the slicer's release flip-flops need their clock edges timed finely, or a step
+            # over an edge lets the latches resolve the race numerically
+            ".options method=trap trtol=1",
             ".control",
             "set num_threads=1",
             "save " + " ".join(saves),

@@ -222,3 +222,65 @@ Squegging not reproduced
    (hold capacitance over the node's conductance) in both directions. The fast attack and slow
    decay of the real peak detector are not modelled. The self-test that asks for squegging is
    kept as a listed miss.
+
+Margin and clean clock
+----------------------
+
+These were met while the margin for every part and board and the release of the clock were
+designed, in schematic runs and on the blocks extracted.
+
+amp_ok pulsing after en
+   At ss_cold amp_ok went high for about 0.3 us after en. The comparator had no tail current
+   until bias_pwl started (about 2.5 us), and its PMOS mirror, left low by the operating
+   point, pulled the output up. The output and the mirror are now parked at vdd while
+   disabled, with a high output meaning "below the threshold". An earlier version cleared the
+   output to vss while disabled, which opened a path through the input pair to the parked
+   mirror.
+
+Merged reference device moving the threshold
+   The reference side of the amp_ok comparator was first written as one w=5 nf=5 device and
+   the tail as one w=4 device. The release moved from 0.33 to 0.41 Vpp at ff_hot, because the
+   narrow-width shift of a 1 um unit differs from a wide device's. The units are written and
+   drawn as separate 1 um units, as the extraction merges them.
+
+amp_ok chattering at the fall
+   Hysteresis by switching the comparator's reference between two taps of the replica string
+   through transmission gates chattered for up to 0.6 us, because hold's 10 MHz ripple
+   crossed the threshold again before the slow gates moved the reference. A current into the
+   comparator's output, switched by amp_ok, acts at once and replaced it. Its share grows with
+   temperature, so amp_ok falls at 0.40 of its rising level at 85 C and 0.67 at -40 C.
+
+Slow first gain stage
+   A tracking first gain stage as large as the comparator (w=10, l=1) loaded cout so much that
+   the comparator took 9 to 13 ns to switch, and the edge-delay mismatch was +3.8 ns at ss_cold
+   and -2.3 ns at ff_hot at 0.27 Vpp. The comparator is now w=5, and the first stage has half
+   its w/l and half its current, with l=0.5.
+
+Short-channel first stage
+   With l=0.15 the current-defined first stage tripped near vdd at ff_hot, which gave -4 ns of
+   edge mismatch and 55% duty. l=0.5 at the same current density keeps its trip at the
+   replica's level.
+
+Replica rectifying through a low bias resistor
+   With the 42 kohm bias resistor of the self-biased slicer, about 9 uA of signal current
+   reached the replica diode at 0.8 Vpp. The diode rectified it and moved cin's level by up to
+   20 mV (+1.8% duty at ff_hot). The resistor is now about 200 kohm.
+
+Release while islice settles
+   islice moves for 3 to 4 us after en, and the replica then moves about 100 mV faster than
+   cin can follow, so the first released cycles reached 65% duty. A bias-ready timer, a 3 pF
+   capacitor precharged while en is low and discharged by a copy of islice, holds the
+   release until 9 to 13 us after en.
+
+Release flip-flops resolved numerically
+   With ngspice's default truncation tolerance a 0.5 ns step crossed whole clock edges, and
+   the release flip-flops resolved their races from the step, so in 3 of 30 ff_hot mismatch
+   runs the gate shut for a cycle. The benches that carry the flip-flops use trtol=1, which
+   times their edges at 20 to 30 ps for about 20% more points. A 1 ns step made trapezoidal
+   ringing on the logic nodes, and Gear at 0.5 to 1 ns read the duty 1.1% low, so the slicer
+   bench keeps trapezoidal integration at 0.5 ns.
+
+Release lagging the amplitude on a fast ramp
+   On a ramp of 0.0275 Vpp per us (1 mVpp to 0.55 Vpp over 200 cycles) amp_ok rose about
+   0.055 Vpp above its slow-ramp threshold, because the detector follows the amplitude with a
+   time constant of 1 to 3 us.
