@@ -60,21 +60,21 @@ xptat_r3 ptat_r2 vss vss sky130_fd_pr__res_high_po w=0.69 l=50
 * ptat copy to an nmos sink
 * two rows, each the other turned, so the diode's fingers share the sinks' centroid
 xcopy_pout copy_g ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xcopy_dummy1 pwl_g vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ row ends, off
-xcopy_nsink1 pwl_g copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong inversion and large area, these units set the breakpoint
-xcopy_nsink2 pwl_g copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcopy_dummy1 pwl_g vss vss vss sky130_fd_pr__nfet_01v8 w=6.2 l=12 nf=2 ad=0.9 as=1.8 pd=6.78 ps=13.56 $ row ends, off
+xcopy_nsink1 pwl_g copy_g vss vss sky130_fd_pr__nfet_01v8 w=6.2 l=12 nf=2 ad=0.9 as=0.9 pd=6.78 ps=6.78 $ strong inversion and large area, these units set the breakpoint; 3.1 um against the diode's 3 puts it near -10 C at ss
+xcopy_nsink2 pwl_g copy_g vss vss sky130_fd_pr__nfet_01v8 w=6.2 l=12 nf=2 ad=0.9 as=0.9 pd=6.78 ps=6.78
 xcopy_ndiode copy_g copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcopy_nsink3 pwl_g copy_g vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcopy_nsink3 pwl_g copy_g vss vss sky130_fd_pr__nfet_01v8 w=6.2 l=12 nf=2 ad=0.9 as=0.9 pd=6.78 ps=6.78
 xcopy_dummy2 copy_g vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=12 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ row ends, off
 
 * subtraction
-* pwl_g takes 3 iptat out and ic = ivgs + iptat in, so the diode only conducts above the breakpoint
+* pwl_g takes 3.1 iptat out and ic = ivgs + iptat in, so the diode only conducts above the breakpoint
 xconst_pvgs pwl_g vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xconst_pptat pwl_g ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xpwl_pdiode pwl_g pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xpwl_hold pwl_g release vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch only
 xpunit_dummy1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ ends of the unit rows
-xpunit_dummy2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=15.668 l=4 nf=4 ad=3.41 as=3.41 pd=25.3 ps=25.3 $ ends of the first output rows
+xpunit_dummy2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=14.57 l=4 nf=4 ad=3.17 as=3.17 pd=23.6 ps=23.6 $ ends of the first output rows
 xpunit_dummy3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ ends of the second output rows
 
 * release
@@ -85,27 +85,28 @@ xrel_n release copy_g vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=12 ad=0.435 as=0.4
 xrel_off release enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * outputs
-xout_vgs iref vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=41.13 l=4 nf=10 ad=5.96 as=7.16 pd=45.1 ps=54.0 $ 2.57 units; ff, 85 C, 1.98 V reads about 730 ohm extracted
-xout_ptat iref ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=47 l=4 nf=12 ad=6.82 as=7.95 pd=51.4 ps=60.0 $ 2.94 units
-xout_pwl iref pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=94 l=4 nf=24 ad=13.63 as=14.2 pd=101.3 ps=105.6 $ 5.88 units, steep above the breakpoint, so the cap below holds the hot current at ff
+xout_vgs iref vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=38.25 l=4 nf=10 ad=5.55 as=6.66 pd=42.0 ps=50.4 $ 2.39 units; ff, 85 C, 1.98 V reads about 735 ohm extracted
+xout_ptat iref ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=43.71 l=4 nf=12 ad=6.34 as=7.4 pd=47.9 ps=55.9 $ 2.73 units
+xout_pwl iref pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=87.42 l=4 nf=24 ad=12.68 as=13.2 pd=94.5 ps=98.6 $ 5.46 units, steep above the breakpoint, so the cap below holds the hot current at ff
 xdet_vgs ibias_det vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.52 l=4 nf=3 ad=2.23 as=2.23 pd=16.5 ps=16.5 $ 0.72 units, 2 uA flat
 xdet_ptat ibias_det ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=11.52 l=4 nf=3 ad=2.23 as=2.23 pd=16.5 ps=16.5
 xslice_vgs islice vgs_pg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 4 units of ivgs, 6.4 to 7.2 uA at ss and 6.8 to 7.8 uA at ff
 
 * cap on the total
-* cap takes a third of the ptat and pwl shares in and 1.3 ivgs out, and 2.94 times its excess
-* leaves iref, so iref is at most about 6.3 ivgs. ivgs comes from the short reference and is nearly
-* the same at ss and ff, while the ptat and pwl shares follow 1/r, so the cap holds the hot current
-* at ff and stays just above it at ss and tt.
+* cap takes a third of the ptat and pwl shares in and 0.84 ivgs plus 0.7 iptat out, and 2.74 times
+* its excess leaves iref, so iref is at most about 5.2 ivgs plus 1.9 iptat. ivgs comes from the short
+* reference and is nearly the same at ss and ff, while the ptat and pwl shares follow 1/r, so the cap
+* holds the hot current at ff and stays above it at ss.
 xcap_pptat cap ptat_pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xcap_ppwl1 cap pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xcap_ppwl2 cap pwl_g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xcap_dummy1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.02 l=4 ad=0.148 as=0.296 pd=1.31 ps=2.62 $ row ends, off
 xcap_dummy2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.02 l=4 ad=0.148 as=0.296 pd=1.31 ps=2.62
-xcap_dummy3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.042 l=4 ad=0.151 as=0.302 pd=1.33 ps=2.67
-xcap_dummy4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.042 l=4 ad=0.151 as=0.302 pd=1.33 ps=2.67
-xcap_nsink cap vgs_x vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=16 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ 1.3 times xvgs_drive, which carries ivgs, so the cap is about 6.3 ivgs
-xcap_ndiode cap cap vss vss sky130_fd_pr__nfet_01v8 w=2.084 l=4 nf=2 ad=0.302 as=0.302 pd=2.67 ps=2.67 $ the sinks are 2.94 times this, the outputs' 0.98
+xcap_dummy3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.121 l=4 ad=0.163 as=0.325 pd=1.41 ps=2.82
+xcap_dummy4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.121 l=4 ad=0.163 as=0.325 pd=1.41 ps=2.82
+xcap_nsink cap vgs_x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.84 of xvgs_drive, which carries ivgs
+xcap_nptat cap copy_g vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=12 nf=2 ad=0.609 as=0.609 pd=5.18 ps=5.18 $ 0.7 of a copy unit, so the cap rises with temperature and ff peaks less at 27 C
+xcap_ndiode cap cap vss vss sky130_fd_pr__nfet_01v8 w=2.242 l=4 nf=2 ad=0.325 as=0.325 pd=2.82 ps=2.82 $ the sinks are 2.73 times this
 xcap_sink1 iref cap vss vss sky130_fd_pr__nfet_01v8 w=2.04 l=4 nf=2 ad=0.296 as=0.296 pd=2.62 ps=2.62 $ short, so the cap node follows the breakpoint current as it is released
 xcap_sink2 iref cap vss vss sky130_fd_pr__nfet_01v8 w=2.04 l=4 nf=2 ad=0.296 as=0.296 pd=2.62 ps=2.62
 xcap_sink3 iref cap vss vss sky130_fd_pr__nfet_01v8 w=2.04 l=4 nf=2 ad=0.296 as=0.296 pd=2.62 ps=2.62

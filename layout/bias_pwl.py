@@ -57,6 +57,7 @@ DEVICES = {
     "rel_off": ("release", "enb", "vss", 0.5),
     "rel_n": ("release", "copy_g", "vss", 12),
     "cap_nsink": ("cap", "vgs_x", "vss", 16),
+    "cap_nptat": ("cap", "copy_g", "vss", 12),
     "inv_en_n": ("enb", "en", "vss", 0.15),
     "vgs_drive": ("vgs_pg", "vgs_x", "vss", 16),
     "vgs_ref1": ("vgs_x", "vgs_y", "vgs_st1", 0.15),
@@ -301,7 +302,7 @@ class Channel:
 UNIT_ROW = ["vgs_pres", "ptat_pout", "vgs_pload", "ptat_pdiode", "vgs_pdiode",
             "pwl_pdiode", "const_pvgs", "copy_pout", "const_pptat", "cap_ppwl", "cap_pptat", "cap_ppwl"]
 SIDE = ["out_pwl", "out_pwl", "out_ptat"] * 3
-OUT_W = {"pd": 3.917, "det": 3.84, "slice": 4.0, "vgs": 4.113}   # 24 and 12 x 3.917, 6 x 3.84, 16 x 4, 10 x 4.113 um
+OUT_W = {"pd": 3.6425, "det": 3.84, "slice": 4.0, "vgs": 3.825}   # 24 and 12 x 3.6425, 6 x 3.84, 16 x 4, 10 x 3.825 um
 
 U_Y0 = 3.2
 O_Y0 = 11.0
@@ -616,7 +617,8 @@ def ptat_row(sheet):
 # turned, so the diode's two fingers sit at opposite corners and the three
 # sinks around them share its centroid.
 COPY_X0 = -50.5
-COPY_X1 = COPY_X0 + 6 * 12.29 + CUT
+COPY_GAP = 0.34
+COPY_X1 = COPY_X0 + 4 * 12.29 + CUT + COPY_GAP + 2 * 12.29 + CUT
 COPY_Y1 = -50.1 - DROP          # top of the upper row
 COPY_CENTRE = ((COPY_X0 + COPY_X1) / 2, -54.2 - DROP)
 COPY_RISERS = {"pwl_g": COPY_X1 - 1.4, "copy_g": COPY_X1 - 0.6}
@@ -627,18 +629,21 @@ COPY_SIDE = 38.17               # tap strips this far either side of the centre
 def copy_rows(sheet):
     cx, cy = COPY_CENTRE
     for frame in (Frame(sheet), Frame(sheet, COPY_CENTRE)):
-        row = Island(frame, "n", COPY_X0, COPY_Y1, 3.0,
-                     ["copy_dummy", "copy_nsink", "copy_nsink", "copy_nsink", "copy_ndiode", "copy_dummy"],
-                     ["vss", "pwl_g", "vss", "pwl_g", "vss", "copy_g", "vss"], gate="bottom", top=True)
-        row.join(1, 2)
-        row.tie(1, cy)
-        row.tie_side(0, cx - COPY_SIDE)
-        row.tie_side(3, cx + COPY_SIDE)
-        for k, net in enumerate(row.columns):
-            if net == "vss":
-                row.exit(k, TAP_B - 0.1, via=False)
-            else:
-                row.exit(k, COPY_TRACKS[net])
+        sinks = Island(frame, "n", COPY_X0, COPY_Y1, 3.1, ["copy_dummy", "copy_nsink", "copy_nsink", "copy_nsink"],
+                       ["vss", "pwl_g", "vss", "pwl_g", "vss"], gate="bottom", top=True)
+        diode = Island(frame, "n", sinks.x1 + COPY_GAP, COPY_Y1, 3.0, ["copy_ndiode", "copy_dummy"],
+                       ["vss", "copy_g", "vss"], gate="bottom", top=True)
+        implant(frame, "n", [sinks, diode])
+        diode.tie(0, cy)
+        sinks.tie(1, cy)
+        sinks.tie_side(0, cx - COPY_SIDE)
+        diode.tie_side(1, cx + COPY_SIDE)
+        for island in (sinks, diode):
+            for k, net in enumerate(island.columns):
+                if net == "vss":
+                    island.exit(k, TAP_B - 0.1, via=False)
+                else:
+                    island.exit(k, COPY_TRACKS[net])
     segment(sheet, "copy_g", cy, COPY_X0, COPY_X1)
     for net, y in COPY_TRACKS.items():
         segment(sheet, net, y, COPY_X0, COPY_X1)
@@ -695,6 +700,11 @@ CAP_CENTRE = ((CAP_X0 + CAP_X1) / 2, CAP_Y1 - 4.1)
 CAP_SIDE = (CAP_X1 - CAP_X0) / 2 + 1.18
 TAP_D = 2 * CAP_CENTRE[1] - CAP_TAP     # top of the bottom p-tap
 NSINK_X = 38.0
+NPTAT_X = -20.0
+NPTAT_CAP = TAP_D - 0.29 - 0.95       # cap track over the ptat sink
+NPTAT_TOP = TAP_D - 0.29 - 2.2
+NPTAT_G = NPTAT_TOP - 2.1 - 1.0       # its copy_g track
+TAP_E = NPTAT_G - 0.8                 # top of the last p-tap
 LIMIT_X = -21.0
 LIMIT_RISER = -22.6
 LIMIT_TRACK = CAP_TAP - 0.4
@@ -707,7 +717,7 @@ def cap_rows(sheet):
     for frame in (Frame(sheet), Frame(sheet, CAP_CENTRE)):
         sinks = Island(frame, "n", CAP_X0, CAP_Y1, 1.02, ["cap_dummy", "cap_sink", "cap_sink", "cap_sink"],
                        ["vss", "vss", "iref", "vss", "iref"], gate="bottom", top=True)
-        diode = Island(frame, "n", sinks.x1 + CAP_GAP, CAP_Y1, 1.042, ["cap_ndiode", "cap_dummy"],
+        diode = Island(frame, "n", sinks.x1 + CAP_GAP, CAP_Y1, 1.121, ["cap_ndiode", "cap_dummy"],
                        ["cap", "vss", "vss"], gate="bottom", top=True)
         implant(frame, "n", [sinks, diode])
         sinks.tie(1, cy)
@@ -723,7 +733,7 @@ def cap_rows(sheet):
 
     # the level sink, gate down to a track fed from the vgs_x riser
     frame = Frame(sheet)
-    nsink = Island(frame, "n", NSINK_X, CAP_Y1, 0.65, ["cap_nsink"], ["vss", "cap"], gate="bottom", top=True)
+    nsink = Island(frame, "n", NSINK_X, CAP_Y1, 0.42, ["cap_nsink"], ["vss", "cap"], gate="bottom", top=True)
     nsink.exit(0, CAP_TAP + 0.1, via=False)
     x_cap = nsink.exit(1, CAP_TRACKS["cap"])
     gate_y = cy
@@ -755,6 +765,22 @@ def cap_rows(sheet):
     for x in (cx - CAP_SIDE, cx + CAP_SIDE):
         tap_piece(sheet, x - 0.145, TAP_D, x + 0.145, CAP_TAP, bottom=True, top=True)
     tap_piece(sheet, LEFT, TAP_D - 0.29, RES_TAP_X[1] + 0.29, TAP_D)
+
+    # the ptat share of the cap level, under the bottom tap, gate on a copy_g track from the copy riser
+    frame = Frame(sheet)
+    nptat = Island(frame, "n", NPTAT_X, NPTAT_TOP, 2.1, ["cap_nptat", "cap_nptat"], ["vss", "cap", "vss"],
+                   gate="bottom", top=True)
+    nptat.exit(0, TAP_D - 0.39, via=False)
+    nptat.exit(2, TAP_D - 0.39, via=False)
+    x_drain = nptat.exit(1, NPTAT_CAP)
+    x_gate = nptat.tie(0, NPTAT_G)
+    segment(sheet, "cap", NPTAT_CAP, CAP_RISER - 0.2, x_drain + 0.2)
+    riser(sheet, CAP_RISER, [2 * cy - CAP_TRACKS["cap"], NPTAT_CAP])
+    segment(sheet, "copy_g", NPTAT_G, x_gate - 0.2, COPY_RISERS["copy_g"] + 0.2)
+    riser(sheet, COPY_RISERS["copy_g"], [2 * COPY_CENTRE[1] - COPY_TRACKS["copy_g"], NPTAT_G])
+    tap_piece(sheet, LEFT, TAP_E - 0.29, RES_TAP_X[1] + 0.29, TAP_E)
+    for x in (LEFT, RES_TAP_X[1]):
+        tap_piece(sheet, x, TAP_E, x + 0.29, TAP_D - 0.29, bottom=True, top=True)
 
 # resistors
 # Bars of 50 um (ptat_r, three, and vgs_r, eleven) side by side, joined
