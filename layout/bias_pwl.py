@@ -613,9 +613,10 @@ def ptat_row(sheet):
 
 
 # copy mirror
-# Two rows of fingers of 3 um about a centre; the lower row is the upper one
-# turned, so the diode's two fingers sit at opposite corners and the three
-# sinks around them share its centroid.
+# Two rows about a centre, sink fingers of 3.1 um and diode fingers of 3 um in
+# islands of their own; the lower row is the upper one turned, so the diode's
+# two fingers sit at opposite corners and the three sinks around them share
+# its centroid.
 COPY_X0 = -50.5
 COPY_GAP = 0.34
 COPY_X1 = COPY_X0 + 4 * 12.29 + CUT + COPY_GAP + 2 * 12.29 + CUT
@@ -688,8 +689,9 @@ def clamps(sheet):
 # cap
 # Under the copy mirror, two rows about a centre in the same way: three sink
 # fingers and the diode finger, each row with a dummy at either end, so the
-# diode and the sinks share a centroid. The small sink that sets the cap level
-# copies the vgs loop's drive device and stands alone right of the rows.
+# diode and the sinks share a centroid. The two sinks that set the cap level
+# stand alone: the one that copies the vgs loop's drive device right of the
+# rows, the one on copy_g under the bottom tap.
 CAP_TAP = TAP_C - 0.29                  # bottom of the p-tap shared with the copy mirror
 CAP_TRACKS = {"iref": CAP_TAP - 0.95, "cap": CAP_TAP - 1.6}
 CAP_Y1 = CAP_TAP - 2.2                  # top of the upper row
