@@ -229,6 +229,41 @@ Margin and clean clock
 These were met while the margin for every part and board and the release of the clock were
 designed, in schematic runs and on the blocks extracted.
 
+Breakpoint moved to the hot side
+   A first design raised the weak corner by making iref PTAT up to a breakpoint and flat above
+   it, with the breakpoint near 85 C at ss and near 27 C at ff, which limited the hot current
+   at the fast corner (388 ohm nominal and 367 ohm in the worst mismatch run at ss, 85 C,
+   1.62 V, code 111). It replaced the specified characteristic, a PTAT share that switches in
+   above a cold breakpoint, so it was dropped. A cap on the total current of the specified
+   scheme now does that work at the fast corner.
+
+Cap on ivgs alone
+   A cap that sank only a copy of ivgs gave 385.9 ohm nominal and 346.8 ohm in the worst
+   mismatch run at the weak corner, but the drift over mismatch at ss_cold, 1.62 V read
+   15.26%, because the breakpoint sat near +20 C at ss and moved with matching. The breakpoint
+   sinks are now 3.1 units, which puts it near -10 C at ss, and the cap has a PTAT share.
+
+Short reference overshooting at enable
+   The stack of eight short narrow nfets that now sets ivgs made the Vgs loop overshoot by 80%
+   after en with the l=8 drive device. The drive is now l=16. That doubled the PTAT kick, whose
+   limiter is sized against the drive, and iref overshot 8.7% at ss, -40 C, so the limiter is
+   now four l=20 devices in series (l=40 lies outside the model bins, where ngspice reports
+   only an incomplete or empty netlist).
+
+Regulator input out of saturation
+   With iref above about 10 uA, amp_reg's input and tail left saturation at ss with the
+   resistors high, and the tail copied 17% high. The core mirror is now 16:3, so iref stays
+   near 10 uA.
+
+Mirror fingers in different model bins
+   A pfet diode of 3.75 um fingers against 5 um output fingers read 6 to 10% low, and nfet
+   fingers of 2.36 um against 3 um read 2.5% low, because the fingers fall in different
+   model bins. Matched mirrors keep one finger width.
+
+Slow cap mirror
+   An l=12 mirror in the cap on the total let iref overshoot 19% at ff when the breakpoint
+   current was released. The cap mirror is now l=4.
+
 amp_ok pulsing after en
    At ss_cold amp_ok went high for about 0.3 us after en. The comparator had no tail current
    until bias_pwl started (about 2.5 us), and its PMOS mirror, left low by the operating
