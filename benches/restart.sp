@@ -39,16 +39,17 @@ ikick m2 xin pulse(0 6.2m 100n 0.1n 0.1n 1n 1)
 vpace pace 0 pulse(0 1 49u 1n 1n 1n 4n)
 rpace pace 0 1meg
 
-* the record runs 25 us past en for the release, then 51 cycles and two spare
+* the record runs 17 us past en for the release (the bias-ready timer opens it 9 to 13 us
+* after en), then 51 cycles and two spare; a later release fails the bench
 
-* the release flip-flops need their clock edges timed finely, or a long step
-* steps over an edge and the latches resolve the race numerically
+* the release flip-flops need their clock edges timed finely, or a step that
+* crosses an edge lets the latches resolve the race numerically
 .options method=trap trtol=1
 .control
 save v(en) v(clk_buf) v(xin) v(vdd)
 save v(xdut.xreg.gate) v(xdut.xreg.hold) v(xdut.xreg.follow_drain)
 save v(xdut.xslicer.cin) v(xdut.xslicer.cout)
-tran 1n 80.3u 0 5n
+tran 1n 72.3u 0 5n
 * steps far under 1 ns, where a switch snaps, need more digits than the default
 set numdgt=16
 wrdata restart.dat v(en) v(clk_buf) v(vdd) v(xdut.xreg.gate) v(xdut.xreg.hold) v(xdut.xreg.follow_drain) v(xdut.xslicer.cin) v(xdut.xslicer.cout) v(xin)
