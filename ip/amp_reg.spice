@@ -119,20 +119,26 @@ xdrop_rep_23 drop_rep_22 shift vss sky130_fd_pr__res_high_po w=0.35 l=63.48
 * amp_ok
 * hold is compared with the replica string 11 bars down, so the threshold
 * follows the same ibias_det and res_high_po as the regulation offset. The
-* reference side has six units against one, which takes nvt ln 6 off that
-* offset: the detector reads more per volt of swing when cold, and this keeps
-* the release near 0.3 vpp from ss_cold to ff_hot.
+* reference side has eight units against one, which takes nvt ln 8 off that
+* offset and keeps the release flat from ss_cold to ff_hot, because the
+* detector reads more per volt of swing when cold.
+* hold trails a rising envelope by its own time constant of about 1.5 us, which
+* the regulation loop needs, so at the start-up rate (about 28 mvpp/us) amp_ok
+* rises some 0.055 vpp above its level on a slow ramp. Eight units rather than
+* six set the release near 0.32 vpp at that rate and near 0.27 vpp on a slow ramp.
 xok_tail_1 ok_tail ibias_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units, about 1 uA in all
 xok_tail_2 ok_tail ibias_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xok_tail_3 ok_tail ibias_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xok_tail_4 ok_tail ibias_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xok_sense ok_mirror hold ok_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak inversion, one unit of the ratio
-xok_ref_1 ok_low drop_rep_11 ok_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ six units as the sense unit, so the ratio holds over corners
+xok_ref_1 ok_low drop_rep_11 ok_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units as the sense unit, so the ratio holds over corners
 xok_ref_2 ok_low drop_rep_11 ok_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xok_ref_3 ok_low drop_rep_11 ok_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xok_ref_4 ok_low drop_rep_11 ok_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xok_ref_5 ok_low drop_rep_11 ok_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xok_ref_6 ok_low drop_rep_11 ok_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xok_ref_7 ok_low drop_rep_11 ok_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the two ends of the row, in place of its dummies
+xok_ref_8 ok_low drop_rep_11 ok_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xok_mirror ok_mirror ok_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so the 1:1 copy holds at 1 uA
 xok_load ok_low ok_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -701,7 +701,7 @@ OK_JOIN_X = {"ok_mirror": 75.0, "ok_low": 75.8, "amp_ok": 76.6}
 OK_OUTSIDE_X = {"ibias_det": STRAP["ibias_det"], "en": STRAP["en"], "enb": RIGHT_SPINE["enb"], "hold": DRAIN_LINE["hold"]}
 
 # (name, x, w, l, drain, gate, source); the sense unit sits at the centroid
-# of its six ratio units with a dummy at each end, the mirror pair between dummies
+# of its eight ratio units, the mirror pair between dummies
 OK_NMOS = [
     ("hyst_sw", 1.0, 0.42, 0.15, "ok_low", "amp_ok", "ok_hyst"),
     ("nor_na", 2.25, 0.5, 0.15, "amp_ok", "ok_low", "vss"),
@@ -711,7 +711,7 @@ OK_NMOS = [
     ("tail_2", 21.98, 1.0, 8.0, "ok_tail", "ibias_det", "vss"),
     ("tail_3", 31.06, 1.0, 8.0, "ok_tail", "ibias_det", "vss"),
     ("tail_4", 40.14, 1.0, 8.0, "ok_tail", "ibias_det", "vss"),
-    ("dummy_a", 49.3, 1.0, 2.0, "vss", "vss", "vss"),
+    ("ref_7", 49.3, 1.0, 2.0, "ok_low", "drop_rep_11", "ok_tail"),
     ("ref_1", 52.38, 1.0, 2.0, "ok_low", "drop_rep_11", "ok_tail"),
     ("ref_2", 55.46, 1.0, 2.0, "ok_low", "drop_rep_11", "ok_tail"),
     ("ref_3", 58.54, 1.0, 2.0, "ok_low", "drop_rep_11", "ok_tail"),
@@ -719,7 +719,7 @@ OK_NMOS = [
     ("ref_4", 64.7, 1.0, 2.0, "ok_low", "drop_rep_11", "ok_tail"),
     ("ref_5", 67.78, 1.0, 2.0, "ok_low", "drop_rep_11", "ok_tail"),
     ("ref_6", 70.86, 1.0, 2.0, "ok_low", "drop_rep_11", "ok_tail"),
-    ("dummy_b", 73.94, 1.0, 2.0, "vss", "vss", "vss"),
+    ("ref_8", 73.94, 1.0, 2.0, "ok_low", "drop_rep_11", "ok_tail"),
 ]
 OK_PMOS = [
     ("dummy_c", 48.3, 1.0, 2.0, "vdd", "vdd", "vdd"),
