@@ -38,7 +38,9 @@ ebias level 0 core_pin 0 1
 bsource source 0 v = v(level) + 0.528 * v(envelope) * sin(6.283185307e7 * time)
 rsource source xin 300
 
-.options method=trap
+* the release flip-flops need their clock edges timed finely, or a step that
+* crosses an edge lets the latches resolve the race numerically
+.options method=trap trtol=1
 .control
 save v(en) v(xin) v(clk_buf) v(ready_buf) v(amp_ok) v(vdd)
 tran 1n 76u 0 2n

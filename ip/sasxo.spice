@@ -18,11 +18,11 @@ xwires vss xin xout iref ibias_det icore islice amp_ok clk_out clk_ready sasxo_w
 .subckt sasxo_wires vss xin xout iref ibias_det icore islice amp_ok clk_out clk_ready
 cwire_xin xin vss 18f $ 182 um from the load array to the core, regulator and slicer
 cwire_xout xout vss 1f $ 7 um, the core's strap sits over the array's
-cwire_iref iref vss 22f $ 223 um from the bias generator to the regulator
-cwire_ibias_det ibias_det vss 23f $ 225 um beside iref
-cwire_icore icore vss 8f $ 81 um from the regulator to the core
-cwire_islice islice vss 10f $ 99 um from the bias generator to the slicer
-cwire_amp_ok amp_ok vss 22f $ 223 um from the regulator to the slicer
+cwire_iref iref vss 23f $ 227 um from the bias generator to the regulator
+cwire_ibias_det ibias_det vss 23f $ 229 um beside iref
+cwire_icore icore vss 6f $ 62 um from the regulator to the core
+cwire_islice islice vss 17f $ 169 um from the bias generator to the slicer
+cwire_amp_ok amp_ok vss 11f $ 108 um from the regulator to the slicer
 cwire_clk_out clk_out vss 20f $ not in the floorplan: the slicer to the macro edge and the first buffer
 cwire_clk_ready clk_ready vss 20f $ not in the floorplan: the slicer to the macro edge
 .ends sasxo_wires

@@ -280,13 +280,16 @@ PLACE = {
     "bias_pwl": (-12.0, 330.0),
     "slicer": (-60.0, 245.0),
 }
-SLICER = {"size": (40.0, 40.0), "xin": (40.0, 20.0), "clk_out": (20.0, 40.0)}
+SLICER = {"size": (40.0, 40.0), "xin": (40.0, 20.0), "clk_out": (20.0, 40.0), "islice": (10.0, 40.0),
+          "amp_ok": (40.0, 30.0)}
 NETS = {
     "xin": [("load_caps", "xin"), ("pierce_core", "xin"), ("amp_reg", "xin"), ("slicer", "xin")],
     "xout": [("load_caps", "xout"), ("pierce_core", "xout")],
     "iref": [("bias_pwl", "iref"), ("amp_reg", "iref")],
     "ibias_det": [("bias_pwl", "ibias_det"), ("amp_reg", "ibias_det")],
     "icore": [("amp_reg", "icore"), ("pierce_core", "icore")],
+    "islice": [("bias_pwl", "islice"), ("slicer", "islice")],
+    "amp_ok": [("amp_reg", "amp_ok"), ("slicer", "amp_ok")],
 }
 WIRE_FF_PER_UM = 0.1
 
