@@ -70,7 +70,11 @@ Pins
      - static load trim, about 1 pF a step on each pin; code 100 is nominal
    * - clk_out
      - output
-     - clock into one sky130_fd_sc_hd buffer input
+     - clock into one sky130_fd_sc_hd buffer input; low from en until the release, then
+       whole cycles only
+   * - clk_ready
+     - output
+     - high once the release gate has opened; low at once when amp_ok falls or en falls
 
 osc_check is a separate block:
 
@@ -117,6 +121,9 @@ Operating conditions
      - 10 MHz, 60 ohm, 12 fF, 21.128 mH, 3 pF shunt, 10 pF rated load
    * - clk_out load
      - one sky130_fd_sc_hd__buf_2 input and 20 fF of wire
+   * - board stray on each crystal pin
+     - 2 pF to vss nominal (pad, ESD, package lead and trace), in every bench; the trim
+       recentres 0 to 4 pF (see Board stray and trim)
 
 Specification and achieved figures
 ----------------------------------
@@ -453,6 +460,41 @@ The frequency that the receiver sees is the running frequency, below the .ac fig
 regulation lowers the core's transconductance: -38.09 ppm at tt, -74.46 at ss_cold and +3.24
 at ff_hot at code 100 (steady, extracted). A trim table taken from .ac is therefore off by
 about 33 ppm at tt. The running frequency was simulated at code 100 only.
+
+Board stray and trim
+--------------------
+
+The fixed load capacitors are 2 pF smaller on each pin than the load needs, because the board
+adds about that much from each pin to ground. One pF more on both pins lowers the frequency by
+about 19 ppm and the negative resistance by about 5%. The table below gives, for 0, 2 and
+4 pF on each pin, the .ac and the running frequency at code 100 and the code that brings the
+running frequency nearest 10 MHz. The running frequency at a code other than 100 is the .ac
+figure moved by the offset that steady measures at 2 pF and code 100 at that corner, an
+estimate.
+
+.. include:: stray.rst
+
+Release of the clock
+--------------------
+
+clk_out stays low from en until the amplitude is good, and is then released without a runt.
+amp_reg compares its detector node hold with its replica string and asserts amp_ok, with
+hysteresis, once xin's amplitude passes the release threshold. The slicer takes a defined
+current from bias_pwl (islice) for its comparator, replica and first gain stage, and a
+bias-ready timer, a 3 pF capacitor precharged while en is low and discharged by a copy of
+islice, runs for 9 to 13 us after en. Once amp_ok is high and the timer has run, two
+flip-flops clocked on falling edges of sliced open the gate, so its enable changes only while
+sliced is low and the first pulse is whole. clk_ready rises with the gate and falls at once
+with amp_ok. en low clears amp_ok and the gate. While tm_margin is high the gate is open, so a
+production tester sees the slicer itself at the low amplitudes of that mode. Bypass is not
+gated.
+
+The threshold is set for a start-up ramp of 0.0275 Vpp per us (1 mVpp to 0.55 Vpp over 200
+cycles), where amp_ok rises at 0.324 to 0.328 Vpp at the three corners. The detector follows
+the amplitude with a time constant of about 1.5 us, so on a slow ramp (0 to 0.45 Vpp over
+90 us) it rises at 0.253 to 0.278 Vpp over the corners, supplies and temperatures, and falls
+below 0.7 of its rising level (0.23 of it at tt, 85 C). These figures come from scratch decks
+of amp_reg extracted with bias_pwl, run outside CI at commit 39cc28b.
 
 Start-up
 --------

@@ -5,7 +5,9 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 concrete cases through it by hand calculation with the PDK's model parameters and reported
 only faults they could show. A second reading of the plan and the specification added the
 cases R2-1 to R2-3, and a reading of the first transistor cut, device by device, with runs of
-cases that no bench covered, added R3-1 to R3-3. The table keeps each finding, the fix now in
+cases that no bench covered, added R3-1 to R3-3. A reading of the drawn macro, with runs outside
+CI one bench at one corner at a time, added R4-1 to R4-3, and the review of the plan for their
+repair added P-1 to P-3. The table keeps each finding, the fix now in
 the design, and the test or run that covers it. A key with no colon names a part that is not built yet and stands in
 signoff/pending until it is.
 
@@ -202,7 +204,67 @@ signoff/pending until it is.
        discharges at once, before the bias current reaches the core.
      - disabled_gate_stress, disabled_drain_stress and enable_follower_stress (project rows,
        restart bench)
-
+   * - R4-1
+     - The mismatch rows ran at tt only. At ss, 85 C, 1.62 V, code 111 two of the 30 fixed-seed
+       runs read 299.5 ohm, and tm_margin 93.8 ohm.
+     - serious
+     - The weak corner gets more transconductance and the spread over process is narrowed
+       (P-1): the Vgs reference of bias_pwl is a stack of eight short, narrow nfets whose
+       threshold moves about three times as far over process as a long device's, so ivgs is
+       nearly the same at ss with the resistors high as at ff with them low, and a cap on the
+       total current binds at the fast corner when hot. The PTAT share still switches in above
+       a cold breakpoint (about -20 C at tt, -10 C at ss). The core mirror is 16:3, so iref
+       stays near 10 uA. The locked mismatch rows now run at the three corners at -40 and 85 C.
+       The design budget of 360 ohm in every run is missed by a few ohms at ss_cold after four
+       recorded attempts (doc/failures.rst) and stands in signoff/pending.
+     - negres_normal_mc, negres_margin_mc, negres_drift_mc (three corners, -40 and 85 C)
+   * - R4-2
+     - No capacitance outside the macro was simulated. 1, 2 and 3 pF per pin to vss take the
+       weak corner to 299.7, 284.0 and 269.5 ohm, and the running frequency at ss_cold to
+       -99 ppm at 2 pF.
+     - serious
+     - Every bench with the crystal pins places 2 pF of board stray from each pin to vss
+       (cstray, a parameter of the negres deck), and load_caps has 2 pF less fixed MIM on each
+       pin, so the total load and code 100 stay where they were. The datasheet states the stray
+       that the trim covers at each corner.
+     - every bench with the pins; negres_stray_high (4 pF, ss, 85 C, 1.62 V)
+   * - R4-3
+     - At ss_cold the self-biased slicer draws 0.8 uA, clk_out sits high for about 2 ms of a
+       cold start and then gives runts.
+     - serious
+     - The comparator and its replica take a defined current from bias_pwl (islice, about
+       6.5 uA at ss_cold, mirrored 1:1 into each), and the first gain stage is current-defined
+       the same way, so its trip tracks the replica. amp_reg gives amp_ok from hold against
+       its replica string with hysteresis, and the slicer releases sliced to clk_out through a
+       gate whose enable changes only while sliced is low, once amp_ok is high and a
+       bias-ready timer has run. clk_ready is a new pin.
+     - duty, duty_release, and the qualify rows release_early_edges, release_runts,
+       release_amplitude and release_withdrawn (the first two and the last stand in
+       signoff/pending)
+   * - P-1
+     - Scaling gm everywhere breaks the frequency row at ff_hot, since the .ac frequency rises
+       with gm squared (42 to 57 ppm per mS there).
+     - serious
+     - gm is raised at the weak corner only, and ff_hot's Rn at code 100 is held near the
+       landed 740 ohm by the cap on the total current.
+     - frequency, negres_normal_mc
+   * - P-2
+     - No amp_ok threshold meets both the duty budget and the margin test, because a part at
+       the 90 ohm floor reaches only about 0.26 Vpp in tm_margin.
+     - serious
+     - The gate is open while tm_margin is high, and the release threshold comes from the duty
+       budget. amp_ok is set against the start-up ramp of the qualify bench, where the
+       detector's 1.5 us time constant lags the amplitude by about 0.034 Vpp, so on a slow ramp
+       it rises at 0.253 to 0.278 Vpp. The slicer's duty is held at 0.27 Vpp by its own row.
+     - duty_release, release_amplitude, function_margin, duty_margin
+   * - P-3
+     - In a restart the amplitude is full at once, so amp_ok returns after about 4 us while
+       islice settles for up to 13 us, and the restart record was too short to see the release.
+     - serious
+     - A bias-ready timer (3 pF, precharged while en is low and discharged by a copy of
+       islice) holds the release until 9 to 13 us after en. The restart record covers the
+       release and 51 cycles after it, and restart_duty keeps its definition.
+     - restart_duty, release_latency
 
 Plan budgets
 ------------

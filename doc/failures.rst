@@ -315,6 +315,21 @@ Release flip-flops resolved numerically
    ringing on the logic nodes, and Gear at 0.5 to 1 ns read the duty 1.1% low, so the slicer
    bench keeps trapezoidal integration at 0.5 ns.
 
+Release flip-flops set by the time step (open)
+   In the qualify bench, where sliced is small and slow at the start of the ramp, the release
+   flip-flops set with their input low and dropped the gate on rising edges of sliced, which
+   gave whole pulses before clk_ready, pulses of 1.4 to 2 ns after it and a chattering
+   clk_ready. Saved internal nodes show the transient stepping 1.5 to 2 ns across sliced edges
+   that last about 0.1 ns, and in the step after an edge the latch loop settles in its other
+   stable state. Static NAND flip-flops on a Schmitt-squared, deliberately slowed clock with a
+   hold delay on the count were tried outside the committed design; the result still changed
+   with the corner and with the size of the slowing capacitor (tt clean with 100 fF, ss_cold
+   and ff_hot not; the reverse with 200 fF), so they were not taken. The committed design is
+   the transmission-gate pair, and the benches that carry it time its edges finely
+   (trtol=1). The fix still needed is release logic with no bistable loop whose state one
+   coarse step can decide: state nodes with enough capacitance against the loop's gain, or a
+   slow timer after amp_ok in place of the edge-triggered count.
+
 Release lagging the amplitude on a fast ramp
    On a ramp of 0.0275 Vpp per us (1 mVpp to 0.55 Vpp over 200 cycles) amp_ok rose about
    0.055 Vpp above its slow-ramp threshold, because the detector follows the amplitude with a

@@ -6,10 +6,14 @@ crystal between xin and xout, and a res_high_po feedback resistor sets its bias.
 current comes from a bias generator with a piecewise-linear temperature characteristic: a flat
 base current plus a PTAT share that switches in above a cold breakpoint, so the
 transconductance, and with it the negative resistance, stays flat over temperature. A peak
-detector on xin steers current away from the core once the amplitude reaches its target. An
-AC-coupled inverter comparator, biased from its own replica, slices xin into clk_out. MIM
-capacitors on both pins set the load, with a 3-bit static trim. Its first user is a
-plasma-wave receiver that clocks its switched-capacitor filter from clk_out.
+detector on xin steers current away from the core once the amplitude reaches its target, and
+raises amp_ok with hysteresis once the amplitude is good. An AC-coupled inverter comparator,
+fed a defined current from the bias generator and biased from its own replica, slices xin, and
+a release gate passes the sliced clock to clk_out only once amp_ok is high and the slicer's
+bias has settled, so the first pulse is whole, and raises clk_ready as it opens. MIM
+capacitors on both pins set the load with a 3-bit static trim. They are 2 pF smaller than the
+load on each pin, because the board adds about that much. Its first user is a plasma-wave receiver that clocks its
+switched-capacitor filter from clk_out.
 
 ```
             en                                      trim[2:0]   tm_margin
@@ -17,10 +21,11 @@ plasma-wave receiver that clocks its switched-capacitor filter from clk_out.
  +-----------v--+        +-----------+   icore   +------v----------v--+
  |   bias_pwl   |  iref  |  amp_reg  |---------->|    pierce_core     |<---> xout
  | base + PTAT  |------->| peak det. |           | M1 x3, mirror x3,  |<---> xin
- | above Tb     |        +-----^-----+           | Rf; load_caps      |
- +--------------+              | xin             +--------------------+
-                         +-----+-----+
- tm_bypass, ext_clk ---->|  slicer   |----> clk_out
+ | above Tb     |        +--^-----+--+           | Rf; load_caps      |
+ +------+-------+           | xin | amp_ok       +--------------------+
+        | islice         +--+-----v--+
+        +--------------->|  slicer   |----> clk_out, clk_ready
+ tm_bypass, ext_clk ---->|  + gate   |
                          +-----------+
 ```
 
