@@ -128,14 +128,14 @@ Operating conditions
 Specification and achieved figures
 ----------------------------------
 
-Every figure in this section comes from one ``make check`` of commit 271e55d, run by .ci/run
-in a clean clone, which took 26 minutes on 8 cores; every configuration ended SIGNOFF PASS and
-every planted fault was caught. The worst value over each row's corners, supplies,
-temperatures and mismatch samples is given, with where it occurs. "Extracted" means the
-transistors with the four drawn blocks (pierce_core, amp_reg, bias_pwl, load_caps) from
-their Magic extraction, capacitance only, and the slicer and the wires between blocks as
-schematic estimates. "Model" means the timed real-number model with parameters from the
-extracted blocks at the same corner.
+Every figure in this section comes from one ``make check`` of commit c837bdf, run by .ci/run
+in a clean clone, unless a row says otherwise. DATASHEET_VERDICT The worst value over each
+row's corners, supplies, temperatures and mismatch samples is given, with where it occurs.
+"Extracted" means the transistors with the four drawn blocks (pierce_core, amp_reg, bias_pwl,
+load_caps) from their Magic extraction, capacitance only, and the slicer and the wires between
+blocks as schematic estimates. Every bench with the crystal pins carries 2 pF of board stray
+on each pin. "Model" means the timed real-number model with parameters from the extracted
+blocks at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -148,52 +148,52 @@ extracted blocks at the same corner.
      - From
    * - negres_normal
      - >= 300 ohm
-     - 316.8 ohm
-     - ss_cold, 85 C, 1.62 V, code 111
+     - 371.9 ohm
+     - ss_cold, 27 C, 1.62 V
      - extracted, .ac
    * - negres_margin
      - >= 90 ohm
-     - 101.0 ohm
-     - ss_cold, 85 C, 1.62 V
+     - 123.5 ohm
+     - ss_cold, 27 C, 1.62 V
      - extracted, .ac
    * - negres_normal_mc
      - >= 300 ohm
-     - 409.6 ohm
-     - tt, sample 27 of 30
+     - 363.7 ohm
+     - ss_cold, 85 C, 1.62 V, sample 5 of 30
      - extracted, .ac
    * - negres_margin_mc
      - >= 90 ohm
-     - 130.9 ohm
-     - tt, sample 27 of 30
+     - 119.9 ohm
+     - ss_cold, 85 C, 1.62 V, sample 5 of 30
      - extracted, .ac
    * - negres_drift
      - <= 15 %
-     - 7.65 %
-     - ss_cold, 1.62 V
+     - 11.66 %
+     - ff_hot, 1.98 V
      - extracted, .ac
    * - negres_drift_mc
      - <= 15 %
-     - 7.66 %
-     - tt, sample 21 of 30
+     - 13.54 %
+     - ff_hot, 1.62 V, sample 26 of 30
      - extracted, .ac
    * - frequency
      - within 100 ppm
-     - +67.12 ppm
-     - ff_hot (tt -5.05, ss_cold -52.75)
+     - +70.17 ppm
+     - ff_hot (tt +12.32, ss_cold -43.66)
      - extracted, .ac
    * - amplitude
      - 0.4 to 0.8 Vpp
-     - 0.504 Vpp
-     - ss_cold (tt 0.577, ff_hot 0.605)
+     - 0.527 Vpp
+     - ss_cold (tt 0.614, ff_hot 0.633)
      - extracted, transient
    * - duty
      - 45 to 55 %
-     - 48.18 %
-     - tt, 0.4 Vpp, sample 8 of 30
+     - 52.57 %
+     - ff_hot, 0.4 Vpp, sample 25 of 30
      - slicer schematic, transient
    * - duty_steady
      - 45 to 55 %
-     - 49.09 %
+     - 51.19 %
      - ff_hot
      - extracted, transient
    * - supply
@@ -208,18 +208,18 @@ extracted blocks at the same corner.
      - extracted, transient
    * - startup
      - <= 200 us
-     - 71.78 us
+     - 70.83 us
      - ss_cold
      - extracted, transient
    * - bias_stability
      - <= 10 %
-     - 6.31 %
+     - 8.72 %
      - ff_hot, en toggled
      - extracted, transient
    * - model_negres
      - <= 10 %
-     - 0.04 %
-     - tt and ff_hot, worst of 8 codes in both modes
+     - 0.06 %
+     - ss_cold and ff_hot, worst of 8 codes in both modes
      - model against extracted .ac
    * - model_overshoot
      - <= 20 %
@@ -228,17 +228,17 @@ extracted blocks at the same corner.
      - model
    * - model_squegging
      - <= 2 %
-     - 0.001 %
-     - tt
+     - 0.002 %
+     - ff_hot
      - model
    * - startup_time (stretch)
      - <= 3 ms
-     - 2.168 ms
-     - ss_cold (tt 1.701, ff_hot 1.199)
+     - 1.928 ms
+     - ss_cold (tt 1.371, ff_hot 1.173)
      - model
    * - phase_noise (stretch)
      - <= -120 dBc/Hz
-     - -130.66 dBc/Hz
+     - -129.01 dBc/Hz
      - tt, an estimate
      - extracted, .noise
    * - logic_bench
@@ -278,39 +278,44 @@ The project's own rows, held in the same run:
      - Worst
      - Where
      - From
+   * - negres_stray_high
+     - >= 300 ohm
+     - 346.6 ohm
+     - ss_cold, 85 C, 1.62 V, 4 pF a pin
+     - extracted, .ac
+   * - duty_release
+     - 45 to 55 %
+     - 53.46 %
+     - ff_hot, 0.27 Vpp, sample 25 of 30
+     - slicer schematic, transient
+   * - release_early_edges
+     - 0 edges
+     - 0
+     - every corner
+     - qualify bench, transient
+   * - release_runts
+     - 0 pulses
+     - 3 (unmet)
+     - ff_hot (0 at tt and ss_cold)
+     - qualify bench, transient
+   * - release_amplitude
+     - 0.27 to 0.34 Vpp
+     - 0.3354 Vpp
+     - ss_cold (tt 0.3290, ff_hot 0.3242)
+     - qualify bench, transient
+   * - release_withdrawn
+     - 1 fall
+     - 4 (unmet)
+     - ff_hot (1 at tt and ss_cold)
+     - qualify bench, transient
    * - running_frequency
      - within 100 ppm
-     - -74.46 ppm
-     - ss_cold (tt -38.09, ff_hot +3.24)
+     - -68.67 ppm
+     - ss_cold (tt -34.67, ff_hot +3.21)
      - extracted, transient at T/1000
-   * - restart_duty
-     - <= 0.5 us
-     - 0.061 us
-     - ff_hot
-     - extracted, transient
-   * - disabled_gate_stress
-     - <= 1.98 V
-     - 1.34 V
-     - ff_hot, comparator pfet
-     - extracted, transient
-   * - disabled_drain_stress
-     - <= 1.98 V
-     - 1.58 V
-     - ss_cold, comparator nfet
-     - extracted, transient
-   * - enable_follower_stress
-     - <= 1.98 V
-     - 1.56 V
-     - ss_cold
-     - extracted, transient
-   * - enable_follower_stress_ss_high
-     - <= 1.98 V
-     - 1.93 V
-     - ss_cold at 1.98 V, drain to source
-     - extracted, transient
    * - bias_stability_ff_low
      - <= 10 %
-     - 4.42 %
+     - 5.99 %
      - ff_hot at 1.62 V
      - extracted, transient
    * - bypass_passes
@@ -323,6 +328,7 @@ The project's own rows, held in the same run:
      - 0 V
      - every corner
      - extracted, transient
+DATASHEET_RESTART
 
 At each corner's own supply and temperature, from the same run:
 
@@ -335,55 +341,57 @@ At each corner's own supply and temperature, from the same run:
      - ss_cold
      - ff_hot
    * - negative resistance at code 100 (ohm)
-     - 525.7
-     - 420.4
-     - 740.1
+     - 642.2
+     - 465.7
+     - 754.2
    * - normal-to-margin ratio at code 100
-     - 3.05
-     - 3.02
      - 2.92
+     - 2.98
+     - 2.88
    * - supply current at rest, crystal not oscillating (uA)
-     - 181
-     - 115
-     - 365
+     - 204
+     - 147
+     - 242
    * - supply current while oscillating (mA)
-     - 0.091
-     - 0.065
-     - 0.169
+     - 0.094
+     - 0.086
+     - 0.097
    * - regulated amplitude at xin (Vpp)
-     - 0.577
-     - 0.504
-     - 0.605
+     - 0.614
+     - 0.527
+     - 0.633
    * - core current at regulation, from the noise bench (uA)
-     - 42.1
-     - 32.9
-     - 32.1
+     - 51.7
+     - 37.4
+     - 36.8
    * - motional current (mA peak) and drive (uW)
-     - 0.421, 5.3
-     - 0.401, 4.8
-     - 0.404, 4.9
+     - 0.443, 5.9
+     - 0.411, 5.1
+     - 0.420, 5.3
    * - xout trough (V) and PMOS Vsd at the xout crest (V)
-     - 0.231, 1.18
-     - 0.349, 0.93
-     - 0.150, 1.41
+     - 0.204, 1.18
+     - 0.333, 0.94
+     - 0.131, 1.42
    * - clk_out duty cycle, whole circuit (%)
-     - 49.10
-     - 49.68
-     - 49.09
+     - 50.51
+     - 49.78
+     - 51.19
 
 Modes
 -----
 
 Normal operation (en high, tm_margin and tm_bypass low).
-   The core runs from the bias generator's current, about 114 uA at tt at rest, and the
-   detector takes current away from it as the amplitude grows. At tt the amplitude at xin
-   settles at 0.58 Vpp and the whole macro draws 0.09 mA.
+   The core runs from the bias generator's current, and the detector takes current away
+   from it as the amplitude grows. At tt the amplitude at xin settles at 0.61 Vpp and the
+   whole macro draws 0.094 mA (steady, extracted, run at c837bdf). clk_out stays low until
+   the release (see Release of the clock).
 
 Margin test (tm_margin high).
    Two of the three mirror output units and two of the three M1 units are switched off at
    their sources, so the current density stays the same and both the current and the
-   transconductance fall to one third (normal-to-margin ratio 2.92 to 3.05). A part that starts
-   in this mode has a transconductance margin of three.
+   transconductance fall to one third (normal-to-margin ratio 2.88 to 2.98). A part that starts
+   in this mode has a transconductance margin of three. The release gate is open in this
+   mode, so the slicer is seen at the unregulated amplitude (about 0.33 Vpp at ss_cold).
 
 Bypass (tm_bypass high).
    ext_clk passes to clk_out through the slicer's multiplexer whatever en is. A change of
@@ -404,7 +412,7 @@ Trim
 The trim switches add about 1 pF a step to each pin. Code 100 is nominal; code 000 gives the
 least load and the highest frequency. Frequencies are the .ac zero-reactance frequency against
 10 MHz at each corner's own supply and temperature, and the negative resistance is at tt,
-from the negres bench of the run above (extracted).
+from the negres bench of the clean-clone run at c837bdf (extracted, 2 pF of board stray on each pin).
 
 .. list-table::
    :header-rows: 1
@@ -416,50 +424,51 @@ from the negres bench of the run above (extracted).
      - ff_hot (ppm)
      - Rn at tt (ohm)
    * - 000
-     - +93.80
-     - +33.66
-     - +190.68
-     - 690.5
+     - +124.10
+     - +48.83
+     - +196.47
+     - 841.2
    * - 001
-     - +64.66
-     - +8.25
-     - +154.05
-     - 643.4
+     - +90.79
+     - +21.43
+     - +158.96
+     - 784.7
    * - 010
-     - +38.97
-     - -14.20
-     - +121.94
-     - 600.7
+     - +61.66
+     - -2.63
+     - +126.08
+     - 733.2
    * - 011
-     - +15.88
-     - -34.41
-     - +93.11
-     - 561.6
+     - +35.68
+     - -24.20
+     - +96.67
+     - 685.9
    * - 100
-     - -5.05
-     - -52.75
-     - +67.12
-     - 525.7
+     - +12.32
+     - -43.66
+     - +70.17
+     - 642.2
    * - 101
-     - -23.99
-     - -69.39
-     - +43.69
-     - 493.0
+     - -8.67
+     - -61.27
+     - +46.35
+     - 602.4
    * - 110
-     - -41.14
-     - -84.51
-     - +22.65
-     - 463.3
+     - -27.56
+     - -77.20
+     - +24.95
+     - 566.1
    * - 111
-     - -56.86
-     - -98.39
-     - +3.43
-     - 436.1
+     - -44.76
+     - -91.78
+     - +5.46
+     - 532.8
 
 The frequency that the receiver sees is the running frequency, below the .ac figure because
-regulation lowers the core's transconductance: -38.09 ppm at tt, -74.46 at ss_cold and +3.24
-at ff_hot at code 100 (steady, extracted). A trim table taken from .ac is therefore off by
-about 33 ppm at tt. The running frequency was simulated at code 100 only.
+regulation lowers the core's transconductance: -34.67 ppm at tt, -68.67 at ss_cold and +3.21
+at ff_hot at code 100 (steady, extracted, same run). A trim table taken from .ac is therefore
+off by about 47 ppm at tt. The running frequency was simulated at code 100 only. At ff, 27 C,
+1.98 V, a point that no row judges, the .ac frequency at code 100 reads +88.65 ppm.
 
 Board stray and trim
 --------------------
@@ -500,12 +509,13 @@ Start-up
 --------
 
 After the supply ramp (10 us, en high) the bias currents, xin and the slicer input are within
-2% of their final values after 43.7 us at tt, 71.8 us at ss_cold and 31.3 us at ff_hot, with
-the core bias overshooting by 1.2, 0.7 and 2.9%; with en toggled after the supply is up the
-overshoot is at most 6.3% (ff_hot) and the settling 13 us (powerup, extracted). The crystal
+2% of their final values after 44.1 us at tt, 70.8 us at ss_cold and 30.8 us at ff_hot, with
+the core bias overshooting by 1.1, 0.6 and 7.1%; with en toggled after the supply is up the
+overshoot is at most 8.7% (ff_hot) and the settling 14.5 us (powerup, extracted, run at
+c837bdf). The crystal
 then builds up from noise. From a 10 uV kick across the motional capacitance the model
 reaches 90% of its final amplitude in 1.70 ms at tt, 2.17 ms at ss_cold and 1.20 ms at
-ff_hot, and in tm_margin mode in 6.9, 9.6 and 4.0 ms (model bench of the run above; the
+ff_hot, and in tm_margin mode in 6.9, 9.6 and 4.0 ms (model bench of the clean-clone run at 271e55d, before the margin and release changes; the
 tm_margin starts were run on that run's parameter files with model/startup_tb.sv). A part at
 the 90 ohm floor of negres_margin would take about 20 ms.
 
@@ -555,7 +565,7 @@ Hold is forced through a resistor with a 40 ns time constant, which keeps the ri
 follower leaves on it. The model's own Rn from these block figures is compared with the .ac
 Rn of the whole circuit, at each corner, for all eight codes in both modes.
 
-.. list-table:: Model against the transistors, from the model and steady benches of the run above
+.. list-table:: Model against the transistors, from the model and steady benches of the clean-clone run at 271e55d, before the margin and release changes and without the board stray
    :header-rows: 1
    :widths: 52 16 16 16
 
@@ -664,7 +674,7 @@ own, an oscillator stopped and restarted at the same phase of a later window, tw
 4.17 times the frequency, and a dead oscillator. A reset test counts unknown outputs after
 reset.
 
-In the run above the logic bench reported no failed check and no unknown output after reset
+In the clean-clone run at c837bdf the logic bench reported no failed check and no unknown output after reset
 (66 s of CPU). The flow script (``make flow``) takes osc_check through the kit's stock
 OpenROAD flow on sky130hd with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 libraries, a 5% derate on cells and nets and a 0.1 ns hold margin, clk_ref constrained at

@@ -31,90 +31,83 @@ switched-capacitor filter from clk_out.
 
 ## Results
 
-Every figure below comes from one `make check` of the design as committed at 271e55d, run by
-.ci/run on a clean clone, at the three corners of the specification (tt; ss, res and cap high,
-1.62 V, -40 C; ff, res and cap low, 1.98 V, 85 C), except where a row says otherwise. The worst
-case over each row's corners, supplies, temperatures and mismatch samples is given, with the
-range of all values. The last column says what was simulated: the blocks taken from their
-extraction (Magic, capacitance only, parallel fingers merged), where every other block, and
-always the slicer, is its schematic and the wires between blocks are the floorplan's
-estimates; the model, whose parameters the model bench takes from the same blocks at the same
-corner; or the logic tools. That run took 26 minutes on 8 cores, and all five configurations
-ended SIGNOFF PASS, sasxo with all 32 of its rows and both of its planted faults caught. The
-datasheet, doc/datasheet.rst, gives the same run's figures with the design's description.
+Every figure below comes from one `.ci/run` on a clean clone of commit c837bdf (`make check`),
+at the three corners of the specification (tt; ss, res and cap high, 1.62 V, -40 C; ff, res
+and cap low, 1.98 V, 85 C), except where a row says otherwise. The worst case over each row's
+corners, supplies, temperatures and mismatch samples is given, with the range of all values.
+The last column says what was simulated: the blocks taken from their extraction (Magic,
+capacitance only, parallel fingers merged), where every other block, and always the slicer, is
+its schematic and the wires between blocks are the floorplan's estimates; the model, whose
+parameters the model bench takes from the same blocks at the same corner; or the logic tools.
+Every bench with the crystal pins carries 2 pF of board stray on each pin. The pending list of
+that run held one row that the run met (release_early_edges), so sasxo's verdict there was
+SIGNOFF FAIL for that stale row alone; the row has since left signoff/pending, which was the
+only change to the checked files after the run. RUN_VERDICTS
 
 | configuration | row | worst | all values | limit | where | extracted |
 |---|---|---|---|---|---|---|
-| sasxo | negres_normal | 316.8 ohm | 316.8 to 623.1 | at least 300 | ss_cold, 85 C, 1.62 V, code 111 | all four |
-| sasxo | negres_margin | 101.0 ohm | 101.0 to 210.2 | at least 90 | ss_cold, 85 C, 1.62 V | all four |
-| sasxo | negres_normal_mc | 409.6 ohm | 409.6 to 464.8 | at least 300 | tt, sample 27 | all four |
-| sasxo | negres_margin_mc | 130.9 ohm | 130.9 to 153.9 | at least 90 | tt, sample 27 | all four |
-| sasxo | negres_drift | 7.65% | 1.14 to 7.65 | at most 15 | ss_cold, 1.62 V | all four |
-| sasxo | negres_drift_mc | 7.66% | 1.14 to 7.66 | at most 15 | tt, sample 21 | all four |
-| sasxo | frequency | +67.12 ppm | -52.75 to +67.12 (tt -5.05) | within 100 | ff_hot | all four |
-| sasxo | duty | 48.18% | 48.18 to 50.10 | 45 to 55 | tt, 0.4 Vpp, sample 8 | none (slicer bench) |
-| sasxo | startup | 71.78 us | 31.28 to 71.78 | at most 200 | ss_cold | all four |
-| sasxo | bias_stability | 6.31% | 0.71 to 6.31 | at most 10 | ff_hot (en toggled) | all four |
-| sasxo | amplitude | 0.504 Vpp | 0.504 to 0.605 (tt 0.577) | 0.4 to 0.8 | ss_cold | all four |
-| sasxo | duty_steady | 49.09% | 49.09 to 49.68 | 45 to 55 | ff_hot | all four |
-| sasxo | supply | 0.097 mA | 0.088 to 0.097 | at most 0.6 | ff, 1.8 V, 27 C | all four |
+| sasxo | negres_normal | 371.9 ohm | 371.9 to 721.5 | at least 300 | ss_cold, 27 C, 1.62 V | all four |
+| sasxo | negres_margin | 123.5 ohm | 123.5 to 249.4 | at least 90 | ss_cold, 27 C, 1.62 V | all four |
+| sasxo | negres_normal_mc | 363.7 ohm | 363.7 to 715.3 | at least 300 | ss_cold, 85 C, 1.62 V, sample 5 | all four |
+| sasxo | negres_margin_mc | 119.9 ohm | 119.9 to 250.0 | at least 90 | ss_cold, 85 C, 1.62 V, sample 5 | all four |
+| sasxo | negres_drift | 11.66% | 4.50 to 11.66 | at most 15 | ff_hot, 1.98 V | all four |
+| sasxo | negres_drift_mc | 13.54% | 3.82 to 13.54 | at most 15 | ff_hot, 1.62 V, sample 26 | all four |
+| sasxo | frequency | +70.17 ppm | -43.66 to +70.17 (tt +12.32) | within 100 | ff_hot | all four |
+| sasxo | duty | 52.57% | 47.75 to 52.57 | 45 to 55 | ff_hot, 0.4 Vpp, sample 25 | none (slicer bench) |
+| sasxo | startup | 70.83 us | 30.77 to 70.83 | at most 200 | ss_cold | all four |
+| sasxo | bias_stability | 8.72% | 0.63 to 8.72 | at most 10 | ff_hot (en toggled) | all four |
+| sasxo | amplitude | 0.527 Vpp | 0.527 to 0.633 (tt 0.614) | 0.4 to 0.8 | ss_cold | all four |
+| sasxo | duty_steady | 51.19% | 49.78 to 51.19 | 45 to 55 | ff_hot | all four |
+| sasxo | supply | 0.097 mA | 0.092 to 0.097 | at most 0.6 | ff, 1.8 V, 27 C | all four |
 | sasxo | function_typical | 100 edges | 100 | 100 | tt | all four |
 | sasxo | function | 100 edges | 100 at each corner | 100 | all three | all four |
-| sasxo | running_frequency | -74.46 ppm | -74.46 to +3.24 (tt -38.09) | within 100 | ss_cold | all four |
-| sasxo | restart_duty | 0.061 us | 0.002 to 0.061 | at most 0.5 | ff_hot | all four |
-| sasxo | disabled_gate_stress | 1.34 V | 1.24 to 1.34 | at most 1.98 | ff_hot (comparator pfet) | all four |
-| sasxo | disabled_drain_stress | 1.58 V | 1.51 to 1.58 | at most 1.98 | ss_cold (comparator nfet) | all four |
-| sasxo | enable_follower_stress | 1.56 V | 1.44 to 1.56 | at most 1.98 | ss_cold | all four |
-| sasxo | enable_follower_stress_ss_high | 1.93 V | 1.93 | at most 1.98 | ss_cold, 1.98 V (drain to source) | all four |
-| sasxo | bias_stability_ff_low | 4.42% | 4.42 | at most 10 | ff_hot, 1.62 V | all four |
-| sasxo | bypass_passes | 0 edges | 0 at each corner | 0 | all three | all four |
-| sasxo | bypass_quiet | 0 V | 0 at each corner | at most 0.18 | all three | all four |
-| sasxo | model_negres | 0.04% | 0.03 to 0.04 | at most 10 | tt and ff_hot, worst of 8 codes in both modes | model against all four |
+| sasxo | model_negres | 0.06% | 0.03 to 0.06 | at most 10 | ss_cold and ff_hot, worst of 8 codes in both modes | model against all four |
 | sasxo | model_overshoot | 0.00% | 0 at each corner | at most 20 | all three | model |
-| sasxo | model_squegging | 0.001% | 0 to 0.001 | at most 2 | tt | model |
-| sasxo | startup_time (stretch) | 2.168 ms | 1.199 to 2.168 (tt 1.701) | at most 3 | ss_cold | model |
-| sasxo | phase_noise (stretch) | -130.66 dBc/Hz | -132.34 to -130.66 | at most -120 | tt, an estimate | all four, .noise |
+| sasxo | model_squegging | 0.002% | 0.001 to 0.002 | at most 2 | ff_hot | model |
+| sasxo | startup_time (stretch) | 1.928 ms | 1.173 to 1.928 (tt 1.371) | at most 3 | ss_cold | model |
+| sasxo | phase_noise (stretch) | -129.01 dBc/Hz | -131.42 to -129.01 | at most -120 | tt, an estimate | all four, .noise |
 | sasxo | logic_bench | 0 failures | 0 | 0 | no corner | Icarus, model at tt |
 | sasxo | logic_reset | 0 outputs | 0 | 0 | no corner | Icarus |
 | sasxo | flow_setup | 94.86 ns | 94.86 | at least 0 | slow corner, clk_osc | OpenROAD, routed |
 | sasxo | flow_hold | 0.092 ns | 0.092 | at least 0 | fast corner, clk_osc | OpenROAD, routed |
 | sasxo | flow_routed | 0 violations | 0 | 0 | no corner | OpenROAD, routed |
-| pierce_core | negres_normal | 350.9 ohm | 350.9 to 634.8 | at least 300 | ss_cold | pierce_core |
-| load_caps | frequency | +69.89 ppm | -51.16 to +69.89 | within 100 | ff_hot | load_caps |
-| bias_pwl | startup | 69.63 us | 30.57 to 69.63 | at most 200 | ss_cold | bias_pwl |
-| amp_reg | amplitude | 0.501 Vpp | 0.501 to 0.612 | 0.4 to 0.8 | ss_cold | amp_reg |
-
-signoff/sasxo.toml carries every row of the specification and the project's own rows
-(bypass, restart, running frequency, and two crossings of the ranges kept as rows); each block's configuration carries its one locked row
-with that block alone extracted, and passes DRC (the kit's KLayout deck and Magic) and LVS.
-The planted faults are caught in that run: vgs_kick_open (bias_pwl, startup), xout_strap_across_xin
-(load_caps, LVS), hold_cap_too_large (sasxo, model_overshoot 81 to 99% at the three corners) and
-osc_ok_kept_on_mode_change (sasxo, three failed checks of logic_bench). signoff/pending, which CI
-prints, holds three open items: the 1 ms supply ramp of the crossings run, the model's
-self-test that asks for squegging (a listed miss), and the low-frequency noise that the phase
-noise estimate leaves out.
+| sasxo | negres_stray_high | 346.6 ohm | 346.6 | at least 300 | ss_cold, 85 C, 1.62 V, 4 pF a pin | all four |
+| sasxo | duty_release | 53.46% | 46.81 to 53.46 | 45 to 55 | ff_hot, 0.27 Vpp, sample 25 | none (slicer bench) |
+| sasxo | release_early_edges | 0 edges | 0 at each corner | 0 | all three | none (qualify bench) |
+| sasxo | release_runts | 3 pulses | 0 (tt, ss_cold), 3 (ff_hot) | 0 | ff_hot, unmet, in signoff/pending | none (qualify bench) |
+| sasxo | release_amplitude | 0.3354 Vpp | 0.3242 to 0.3354 | 0.27 to 0.34 | ss_cold | none (qualify bench) |
+| sasxo | release_withdrawn | 4 falls | 1 (tt, ss_cold), 4 (ff_hot) | 1 | ff_hot, unmet, in signoff/pending | none (qualify bench) |
+RESTART_ROWS
+| sasxo | function_margin | MARGIN_EDGES | | 100 | ss_cold, tm_margin | all four |
+| sasxo | duty_margin | MARGIN_DUTY | | 45 to 55 | ss_cold, tm_margin | all four |
+| sasxo | running_frequency | -68.67 ppm | -68.67 to +3.21 (tt -34.67) | within 100 | ss_cold | all four |
+| sasxo | bypass_passes | 0 edges | 0 at each corner | 0 | all three | all four |
+| sasxo | bypass_quiet | 0 V | 0 at each corner | at most 0.18 | all three | all four |
+| sasxo | bias_stability_ff_low | 5.99% | 5.99 | at most 10 | ff_hot, 1.62 V | all four |
+| pierce_core | negres_normal | 388.2 ohm | 388.2 to 645.3 | at least 300 | ss_cold | pierce_core |
+| load_caps | frequency | +73.04 ppm | -41.86 to +73.04 | within 100 | ff_hot | load_caps |
+| bias_pwl | startup | 68.73 us | 30.16 to 68.73 | at most 200 | ss_cold | bias_pwl |
+AMPREG_ROW
 
 The benches print more than the rows judge. From the same run, all four blocks extracted,
-at each corner's own temperature and supply:
+at each corner's own supply and temperature:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| negative resistance at code 100 (ohm) | 525.7 | 420.4 | 740.1 |
-| normal-to-margin ratio at code 100 | 3.05 | 3.02 | 2.92 |
-| .ac frequency at code 100 (ppm) | -5.05 | -52.75 | +67.12 |
-| supply current at the operating point, crystal at rest (uA) | 181 | 115 | 365 |
+| negative resistance at code 100 (ohm) | 642.2 | 465.7 | 754.2 |
+| normal-to-margin ratio at code 100 | 2.92 | 2.98 | 2.88 |
+| .ac frequency at code 100 (ppm) | +12.32 | -43.66 | +70.17 |
+| supply current at the operating point, crystal at rest (uA) | 204 | 147 | 242 |
+| regulated amplitude at xin (Vpp) | 0.614 | 0.527 | 0.633 |
+| supply current while oscillating (mA) | 0.094 | 0.086 | 0.097 |
 
-Trim sweep at tt, frequency against code 100 (ppm), normal mode, from the same run: 000 +98.9,
-001 +69.7, 010 +44.0, 011 +20.9, 101 -18.9, 110 -36.1, 111 -51.8.
-
-From steady in the same run: the xout trough is 0.231 V at tt, 1.18 V stays across the PMOS at
-the xout crest, and the crystal carries 0.42 mA peak, 5.3 uW, at tt.
-
-The crystal is the specification's Butterworth-Van Dyke model (60 ohm, 12 fF, 21.128 mH,
-3 pF shunt). Negative resistance is the lowest over all eight trim codes. The frequency row is
-the .ac zero-reactance frequency at code 100; the running frequency is steady's, from the
-zero crossings of the motional current over 50 cycles at a step of T/1000, which reads
-3.3 ppm low. The crossings of the ranges, run outside CI, are in doc/crossings.rst.
+The board stray that the trim covers at each corner is in the datasheet (Board stray and
+trim). The crystal is the specification's Butterworth-Van Dyke model (60 ohm, 12 fF,
+21.128 mH, 3 pF shunt). Negative resistance is the lowest over all eight trim codes. The
+frequency row is the .ac zero-reactance frequency at code 100; the running frequency is
+steady's, from the zero crossings of the motional current over 50 cycles at a step of T/1000,
+which reads 3.3 ppm low. The crossings of the ranges, run outside CI before this change, are
+in doc/crossings.rst.
 
 ## Layout
 
