@@ -483,6 +483,10 @@ estimate.
 
 .. include:: stray.rst
 
+With the recentring code the estimated running frequency lies within 23 ppm of 10 MHz at every
+corner from 0 to 4 pF on each pin, the worst case being ss_cold at 4 pF, where it needs all
+of code 000. That is the stray range stated for the macro.
+
 Release of the clock
 --------------------
 
@@ -499,7 +503,8 @@ production tester sees the slicer itself at the low amplitudes of that mode. Byp
 gated.
 
 The threshold is set for a start-up ramp of 0.0275 Vpp per us (1 mVpp to 0.55 Vpp over 200
-cycles), where amp_ok rises at 0.324 to 0.328 Vpp at the three corners. The detector follows
+cycles), where amp_ok rises at 0.324 to 0.329 Vpp at the three corners and the first released
+edge comes at 0.324 to 0.335 Vpp (qualify bench, run at c837bdf). The detector follows
 the amplitude with a time constant of about 1.5 us, so on a slow ramp (0 to 0.45 Vpp over
 90 us) it rises at 0.253 to 0.278 Vpp over the corners, supplies and temperatures, and falls
 below 0.7 of its rising level (0.23 of it at tt, 85 C). These figures come from scratch decks
@@ -748,27 +753,41 @@ point, and AM-to-PM conversion is left out.
 What is not signed off
 ----------------------
 
-Every row of the specification is met in the run named above, and each configuration ends
-SIGNOFF PASS. The following is not signed off, or was not run:
+The following is not signed off, or was not run:
 
+- The release of the clock is not clean at ff_hot. In the qualify bench, clk_out shows 3
+  phases shorter than 45% of the period after the release and clk_ready falls 4 times
+  instead of once (release_runts and release_withdrawn in signoff/pending). The slicer's
+  release flip-flops settle in a state that depends on the simulator's time step where a
+  sliced edge is crossed in one step, so the benches that carry them time their edges finely
+  (trtol=1), and the clean result at tt and ss_cold is not yet a proof of robust logic.
+- amp_ok is set for the start-up ramp rate of the qualify bench. On a slow ramp it rises at
+  0.253 to 0.278 Vpp, partly below the 0.27 Vpp at which the duty budget holds (the slicer's
+  duty row at 0.27 Vpp is met in every mismatch run).
+- The design budget for Rn at ff_hot, code 100, of no more than 740 ohm reads 754.2 ohm
+  (ff_hot_negres_budget in signoff/pending); the .ac frequency there is +70.2 ppm.
 - The top level is not drawn. The wires between the blocks are capacitors estimated from the
   floorplan, and the slicer is a schematic. The four drawn blocks are extracted with
-  capacitance only, without wire resistance.
+  capacitance only, without wire resistance. The floorplan of layout/draw.py still places
+  bias_pwl where the grown amp_reg reaches 13 um into it, which moves the estimates of iref
+  and ibias_det by about 1.5 fF.
 - No Liberty view of the macro is made; the specification table judges it.
 - The blocks' DRC runs the kit's KLayout deck and Magic without antenna and density rules.
 - With a 1 ms supply ramp, startup reads 983 us against 200, because the row counts from the
-  start of the ramp (crossings run, outside CI; startup_slow_ramp in signoff/pending).
+  start of the ramp (crossings run, outside CI, before the margin and release changes;
+  startup_slow_ramp in signoff/pending).
 - The phase noise is an estimate that leaves out up-converted low-frequency noise
   (phase_noise_upconversion in signoff/pending).
 - The model does not squeg with a hold capacitor 100 times larger, because its detector is
   first order; its self-test that asks for squegging is a listed miss
   (model_squegging_selftest in signoff/pending). The model leaves out the large-signal
-  compression of the core and takes the slicer's threshold as 50 mVpp without a measurement.
+  compression of the core, amp_ok and the release gate, and takes the slicer's threshold as
+  50 mVpp without a measurement.
 - osc_check's logic bench runs the model at the typical corner only, where the tm_margin start
   takes 6.9 ms, so SETTLE is checked for its timing but not against a part at the 90 ohm
   floor.
-- The crossings of the supply, temperature and process ranges beyond the rows' own are run
-  outside CI (doc/crossings.rst).
+- The crossings of the supply, temperature and process ranges beyond the rows' own were run
+  outside CI before the margin and release changes (doc/crossings.rst), and not again since.
 
 Curves
 ------

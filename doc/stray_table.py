@@ -1,6 +1,7 @@
 # Writes doc/stray.rst, the board stray that the trim covers at each corner, from
 # `signoff sim` runs of the negres bench at 0, 2 and 4 pF per pin and the steady runs
 # of one `signoff run signoff/sasxo.toml`: python3 doc/stray_table.py RUN_NAME [STEADY_FOLDER]
+import glob
 import os
 import re
 import subprocess
@@ -9,6 +10,8 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.join(HERE, "..")
 CORNERS = ("tt", "ss_cold", "ff_hot")
+# each corner's own temperature and supply
+CONDITIONS = {"tt": (27, 1.8), "ss_cold": (-40, 1.62), "ff_hot": (85, 1.98)}
 STRAYS = ("0p", "2p", "4p")
 CODES = [format(code, "03b") for code in range(8)]
 NOMINAL_CODE = "100"
@@ -58,13 +61,18 @@ def recentring_code(ppm, offset):
 
 
 def negres_run(corner, stray):
+    temp, vdd = CONDITIONS[corner]
     command = ["signoff", "sim", "signoff/sasxo.toml", "negres", "--corner", corner, "--samples", "0",
-               "--at", f"cstray={stray}"]
+               "--at", f"cstray={stray}", "--at", f"temp={temp}", "--at", f"vdd={vdd}"]
+    # exit 1 only says that a row missed at this stray, which is what the table shows
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
+    if result.returncode not in (0, 1):
         raise TableError(f"{' '.join(command)}: exit {result.returncode}\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    folder = os.path.join(ROOT, "build", "signoff", "sasxo.sim.negres", "spec", "negres", f"{corner}_cstray_{stray}")
-    return trim_ppm(named(os.path.join(folder, "post.log")), folder)
+    runs = os.path.join(ROOT, "build", "signoff", "sasxo.sim.negres", "spec", "negres")
+    folders = sorted(glob.glob(os.path.join(runs, f"{corner}_cstray_{stray}_*")))
+    if len(folders) != 1:
+        raise TableError(f"{len(folders)} run folders for {corner} at {stray}F in {runs}")
+    return trim_ppm(named(os.path.join(folders[0], "post.log")), folders[0])
 
 
 def rows(table, offsets):
