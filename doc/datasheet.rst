@@ -129,7 +129,7 @@ Specification and achieved figures
 ----------------------------------
 
 Every figure in this section comes from one ``make check`` of commit c837bdf, run by .ci/run
-in a clean clone, unless a row says otherwise. DATASHEET_VERDICT The worst value over each
+in a clean clone, unless a row says otherwise. pierce_core, load_caps, bias_pwl and amp_reg ended SIGNOFF PASS there. sasxo met every row but release_runts and release_withdrawn, which stand in signoff/pending, and caught both planted faults. The worst value over each
 row's corners, supplies, temperatures and mismatch samples is given, with where it occurs.
 "Extracted" means the transistors with the four drawn blocks (pierce_core, amp_reg, bias_pwl,
 load_caps) from their Magic extraction, capacitance only, and the slicer and the wires between
@@ -328,7 +328,59 @@ The project's own rows, held in the same run:
      - 0 V
      - every corner
      - extracted, transient
-DATASHEET_RESTART
+
+The restart and tm_margin rows of the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 26 22
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - From
+   * - restart_duty
+     - <= 0.5 us
+     - 0 us
+     - every corner
+     - extracted, transient
+   * - release_latency
+     - <= 25 us
+     - 12.88 us
+     - ss_cold (tt 10.97, ff_hot 9.67)
+     - extracted, transient
+   * - disabled_gate_stress
+     - <= 1.98 V
+     - 1.53 V
+     - ss_cold, comparator pfet
+     - extracted, transient
+   * - disabled_drain_stress
+     - <= 1.98 V
+     - 0.85 V
+     - ss_cold, detector follower
+     - extracted, transient
+   * - enable_follower_stress
+     - <= 1.98 V
+     - 1.57 V
+     - ss_cold
+     - extracted, transient
+   * - enable_follower_stress_ss_high
+     - <= 1.98 V
+     - 1.93 V
+     - ss_cold at 1.98 V
+     - extracted, transient
+   * - function_margin
+     - 100 edges
+     - 100 edges
+     - ss_cold, tm_margin
+     - extracted, transient
+   * - duty_margin
+     - 45 to 55 %
+     - 49.60 %
+     - ss_cold, tm_margin
+     - extracted, transient
+
 
 At each corner's own supply and temperature, from the same run:
 
@@ -399,12 +451,13 @@ Bypass (tm_bypass high).
    low in bypass.
 
 Disabled (en low).
-   Every current is off and clk_out is low unless tm_bypass is high. The detector's hold node
-   and follower gate are parked at vdd and the comparator input at its replica's level, so that
-   a restart with the crystal still ringing gives clean cycles at once (restart_duty). The
-   crystal rings down with a time constant of about 0.7 ms (2 Lm / Rm); in the 10 us disabled
-   window of the restart bench no AC-coupled device saw more than 1.58 V between any two
-   terminals.
+   Every current is off, amp_ok and the release gate are cleared, and clk_out and clk_ready
+   are low unless tm_bypass is high. The detector's hold node and follower gate are parked at
+   vdd and the comparator input at its replica's level, so that a restart with the crystal
+   still ringing releases whole cycles once the bias-ready timer has run (restart_duty,
+   release_latency). The crystal rings down with a time constant of about 0.7 ms
+   (2 Lm / Rm); in the 10 us disabled window of the restart bench no AC-coupled device saw
+   more than 1.53 V between any two terminals (run at c837bdf).
 
 Trim
 ----
@@ -524,8 +577,9 @@ ff_hot, and in tm_margin mode in 6.9, 9.6 and 4.0 ms (model bench of the clean-c
 tm_margin starts were run on that run's parameter files with model/startup_tb.sv). A part at
 the 90 ohm floor of negres_margin would take about 20 ms.
 
-When en rises with the crystal still ringing after 10 us disabled, every clk_out cycle from
-0.061 us on has a duty of 45 to 55% (restart, ff_hot; extracted).
+When en rises with the crystal still ringing after 10 us disabled, clk_out stays low until the
+release, 9.67 us after en at ff_hot, 10.97 us at tt and 12.88 us at ss_cold, and every cycle
+from the first released edge on has a duty of 45 to 55% (restart, extracted, run at c837bdf).
 
 Model
 -----

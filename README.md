@@ -39,10 +39,16 @@ The last column says what was simulated: the blocks taken from their extraction 
 capacitance only, parallel fingers merged), where every other block, and always the slicer, is
 its schematic and the wires between blocks are the floorplan's estimates; the model, whose
 parameters the model bench takes from the same blocks at the same corner; or the logic tools.
-Every bench with the crystal pins carries 2 pF of board stray on each pin. The pending list of
-that run held one row that the run met (release_early_edges), so sasxo's verdict there was
-SIGNOFF FAIL for that stale row alone; the row has since left signoff/pending, which was the
-only change to the checked files after the run. RUN_VERDICTS
+Every bench with the crystal pins carries 2 pF of board stray on each pin. pierce_core,
+load_caps, bias_pwl and amp_reg ended SIGNOFF PASS in that run. sasxo met 39 of its 42 spec items and caught both planted faults. It ended
+SIGNOFF FAIL there for one reason only: the run's pending list still held
+release_early_edges, which the run met at every corner, and signoff fails a pending row with
+nothing under it. That row has left signoff/pending. The other two misses, release_runts and
+release_withdrawn, stand in signoff/pending, so sasxo's verdict on the committed files is
+SIGNOFF OPEN. The run took 116 minutes and 722 CPU-minutes, on 8 cores that were also
+running other simulations for its first hour. The commits
+after c837bdf change signoff/pending, the documents and doc/stray_table.py, whose self-tests
+pass.
 
 | configuration | row | worst | all values | limit | where | extracted |
 |---|---|---|---|---|---|---|
@@ -77,9 +83,14 @@ only change to the checked files after the run. RUN_VERDICTS
 | sasxo | release_runts | 3 pulses | 0 (tt, ss_cold), 3 (ff_hot) | 0 | ff_hot, unmet, in signoff/pending | none (qualify bench) |
 | sasxo | release_amplitude | 0.3354 Vpp | 0.3242 to 0.3354 | 0.27 to 0.34 | ss_cold | none (qualify bench) |
 | sasxo | release_withdrawn | 4 falls | 1 (tt, ss_cold), 4 (ff_hot) | 1 | ff_hot, unmet, in signoff/pending | none (qualify bench) |
-RESTART_ROWS
-| sasxo | function_margin | MARGIN_EDGES | | 100 | ss_cold, tm_margin | all four |
-| sasxo | duty_margin | MARGIN_DUTY | | 45 to 55 | ss_cold, tm_margin | all four |
+| sasxo | restart_duty | 0 us | 0 at each corner | at most 0.5 | all three | all four |
+| sasxo | release_latency | 12.88 us | 9.67 to 12.88 | at most 25 | ss_cold | all four |
+| sasxo | disabled_gate_stress | 1.53 V | 1.36 to 1.53 | at most 1.98 | ss_cold (comparator pfet) | all four |
+| sasxo | disabled_drain_stress | 0.85 V | 0.51 to 0.85 | at most 1.98 | ss_cold (detector follower) | all four |
+| sasxo | enable_follower_stress | 1.57 V | 1.44 to 1.57 | at most 1.98 | ss_cold | all four |
+| sasxo | enable_follower_stress_ss_high | 1.93 V | 1.93 | at most 1.98 | ss_cold, 1.98 V | all four |
+| sasxo | function_margin | 100 edges | 100 | 100 | ss_cold, tm_margin | all four |
+| sasxo | duty_margin | 49.60% | 49.60 | 45 to 55 | ss_cold, tm_margin | all four |
 | sasxo | running_frequency | -68.67 ppm | -68.67 to +3.21 (tt -34.67) | within 100 | ss_cold | all four |
 | sasxo | bypass_passes | 0 edges | 0 at each corner | 0 | all three | all four |
 | sasxo | bypass_quiet | 0 V | 0 at each corner | at most 0.18 | all three | all four |
@@ -87,7 +98,7 @@ RESTART_ROWS
 | pierce_core | negres_normal | 388.2 ohm | 388.2 to 645.3 | at least 300 | ss_cold | pierce_core |
 | load_caps | frequency | +73.04 ppm | -41.86 to +73.04 | within 100 | ff_hot | load_caps |
 | bias_pwl | startup | 68.73 us | 30.16 to 68.73 | at most 200 | ss_cold | bias_pwl |
-AMPREG_ROW
+| amp_reg | amplitude | 0.527 Vpp | 0.527 to 0.637 | 0.4 to 0.8 | ss_cold | amp_reg |
 
 The benches print more than the rows judge. From the same run, all four blocks extracted,
 at each corner's own supply and temperature:
