@@ -7,9 +7,9 @@ mirror, drives the crystal between xin and xout, and a 1.5 Mohm res_high_po feed
 sets its bias. The core current comes from a bias generator with a piecewise-linear
 temperature characteristic: a flat base current, plus a PTAT share that is released above a
 cold breakpoint, so the transconductance, and with it the negative resistance, stays within
-8% of its 27 C value from -40 to 85 C. A PMOS peak detector on xin, AC-coupled and in its own
-n-well, steers current away from the core once the amplitude reaches its target, and a
-matched replica sets the zero point. An AC-coupled inverter comparator, biased through
+11.66% of its 27 C value from -40 to 85 C (13.54% over mismatch, extracted, run at c837bdf).
+A PMOS peak detector on xin, AC-coupled and in its own n-well, steers current away from the
+core once the amplitude reaches its target, and a matched replica sets the zero point. An AC-coupled inverter comparator, biased through
 res_high_po from its own replica, slices xin into clk_out. MIM capacitors on both pins set
 the load, with a 3-bit static trim.
 
@@ -54,7 +54,10 @@ Pins
      - crystal; xin is the amplifier input and the detector's and slicer's input
    * - en
      - input
-     - high enables every current; low leaves clk_out low unless tm_bypass is high
+     - high enables every current. It must be low while the supply ramps and rise once the
+       supply is steady: with en high during the ramp, amp_ok, clk_ready and clk_out assert
+       with the crystal at rest, and clk_out can stay high until the crystal starts. Low
+       leaves clk_out low unless tm_bypass is high
    * - tm_margin
      - input
      - high cuts the core current and transconductance to one third (production margin test)
@@ -70,11 +73,12 @@ Pins
      - static load trim, about 1 pF a step on each pin; code 100 is nominal
    * - clk_out
      - output
-     - clock into one sky130_fd_sc_hd buffer input; low from en until the release, then
-       whole cycles only
+     - clock into one sky130_fd_sc_hd buffer input; low from en until the release after en
+       rises on a steady supply, then whole cycles only
    * - clk_ready
      - output
-     - high once the release gate has opened; low at once when amp_ok falls or en falls
+     - high once the release gate has opened after en rises on a steady supply; low at once
+       when amp_ok falls or en falls
 
 osc_check is a separate block:
 
@@ -87,7 +91,7 @@ osc_check is a separate block:
      - Function
    * - clk_ref
      - input
-     - free-running on-chip reference, 1 MHz nominal (0.71 to 1.41 MHz accepted)
+     - free-running on-chip reference, 1 MHz nominal (0.71 to 1.40 MHz accepted)
    * - rst_n
      - input
      - asynchronous reset, active low
@@ -238,7 +242,8 @@ blocks at the same corner.
      - model
    * - phase_noise (stretch)
      - <= -120 dBc/Hz
-     - -129.01 dBc/Hz
+     - -129.01 dBc/Hz without the up-converted term; unmet with it (about -117 at tt,
+       open-loop side estimate; listed)
      - tt, an estimate
      - extracted, .noise
    * - logic_bench
@@ -543,7 +548,8 @@ of code 000. That is the stray range stated for the macro.
 Release of the clock
 --------------------
 
-clk_out stays low from en until the amplitude is good, and is then released without a runt.
+When en rises on a steady supply, clk_out stays low from en until the amplitude is good, and
+is then released without a runt.
 amp_reg compares its detector node hold with its replica string and asserts amp_ok, with
 hysteresis, once xin's amplitude passes the release threshold. The slicer takes a defined
 current from bias_pwl (islice) for its comparator, replica and first gain stage, and a
@@ -570,12 +576,13 @@ After the supply ramp (10 us, en high) the bias currents, xin and the slicer inp
 2% of their final values after 44.1 us at tt, 70.8 us at ss_cold and 30.8 us at ff_hot, with
 the core bias overshooting by 1.1, 0.6 and 7.1%; with en toggled after the supply is up the
 overshoot is at most 8.7% (ff_hot) and the settling 14.5 us (powerup, extracted, run at
-c837bdf). The crystal
-then builds up from noise. From a 10 uV kick across the motional capacitance the model
+c837bdf). With en high during the ramp the release is not clean (see en). The crystal then
+builds up from noise. From a 10 uV kick across the motional capacitance the model
 reaches 90% of its final amplitude in 1.70 ms at tt, 2.17 ms at ss_cold and 1.20 ms at
 ff_hot, and in tm_margin mode in 6.9, 9.6 and 4.0 ms (model bench of the clean-clone run at 271e55d, before the margin and release changes; the
-tm_margin starts were run on that run's parameter files with model/startup_tb.sv). A part at
-the 90 ohm floor of negres_margin would take about 20 ms.
+tm_margin starts were run on that run's parameter files with model/startup_tb.sv). At the
+90 ohm floor of negres_margin the envelope grows with a time constant of 1.4 ms
+(2 Lm / (Rn - Rm)), and no run gives the length of such a start.
 
 When en rises with the crystal still ringing after 10 us disabled, clk_out stays low until the
 release, 9.67 us after en at ff_hot, 10.97 us at tt and 12.88 us at ss_cold, and every cycle
@@ -713,7 +720,8 @@ tm_margin or tm_bypass clears osc_ok and restarts SETTLE, and osc_ok stays low i
      - Reason
    * - SETTLE
      - 30000 (30 ms)
-     - covers a tm_margin start at 90 ohm, about 20 ms
+     - for a slow tm_margin start; at 90 ohm the envelope time constant is 1.4 ms, and no
+       run gives that start's length
    * - WINDOW
      - 2048 (2.048 ms)
      - 160 edges at 10 MHz, so one edge of uncertainty is under 1%
@@ -721,9 +729,10 @@ tm_margin or tm_bypass clears osc_ok and restarts SETTLE, and osc_ok stays low i
      - 7
      - each half period of the wave is over three clk_ref cycles at twice the frequency
    * - band
-     - 113 to 226 edges
+     - 114 to 226 edges
      - geometric midpoints towards half and twice the nominal count, so a clk_ref from 0.71
-       to 1.41 MHz passes 10 MHz and rejects 5 and 20 MHz
+       to 1.40 MHz passes 10 MHz in every window and rejects 5 and 20 MHz; at 1.41 MHz
+       10 MHz fails about half its windows
 
 osc_ok rises 32.05 ms after en or a mode change with a running oscillator. The logic bench
 (``make logic``) runs the checker in Icarus around the model at tt and checks osc_ok in a normal
@@ -749,11 +758,11 @@ Production margin test
 With tm_margin high the core has one third of its current and transconductance, and
 negres_margin requires at least 90 ohm in this mode at every corner, supply, temperature and
 mismatch sample, against the crystal's 60 ohm. A production test asserts tm_margin and en,
-waits for osc_ok (SETTLE covers the slowest start, about 20 ms at 90 ohm, and osc_ok follows
-one window later, 32 ms after en), and passes a part whose osc_ok rises. Such a part starts
-with a transconductance margin of three in normal mode. The model starts in tm_margin mode in
-6.9 ms at tt, 9.6 ms at ss_cold and 4.0 ms at ff_hot, and the extracted Rn in this mode is at
-least 101.0 ohm over the ranges and 130.9 ohm over 30 mismatch samples.
+waits for osc_ok (one window after SETTLE, 32 ms after en), and passes a part whose osc_ok
+rises. Such a part starts with a transconductance margin of three in normal mode. SETTLE is
+set for a slow start at the 90 ohm floor, whose length no run gives. The model starts in
+tm_margin mode in 6.9 ms at tt, 9.6 ms at ss_cold and 4.0 ms at ff_hot, and the extracted Rn
+in this mode is at least 101.0 ohm over the ranges and 130.9 ohm over 30 mismatch samples.
 
 Phase noise
 -----------
@@ -809,6 +818,8 @@ What is not signed off
 
 The following is not signed off, or was not run:
 
+- A supply ramp with en high raises amp_ok and clk_ready and gives clk_out edges with the
+  crystal at rest, and clk_out can then stay high until the crystal starts (see en).
 - The release of the clock is not clean at ff_hot. In the qualify bench, clk_out shows 3
   phases shorter than 45% of the period after the release and clk_ready falls 4 times
   instead of once (release_runts and release_withdrawn in signoff/pending). The slicer's

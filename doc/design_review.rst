@@ -107,11 +107,11 @@ signoff/pending until it is.
      - M1 as three units switched together with the mirror units.
      - negres_margin, negres_margin_mc; negres prints margin_ratio
    * - DR-15
-     - At 90 ohm a tm_margin start-up takes about 20 ms, longer than a short SETTLE.
+     - A tm_margin start at the 90 ohm floor has a 1.4 ms envelope time constant, too slow
+       for a short SETTLE.
      - minor
      - SETTLE of 30 ms.
-     - logic_bench (tm_margin start after en low for 10 ms; the typical model starts in
-       about 6 ms, so SETTLE is checked for its timing, not against a 90 ohm part)
+     - logic_bench (typical model, 6.9 ms tm_margin start); no run starts a 90 ohm part
    * - DR-16
      - A fixed 100-period window catches 99 edges, because the simulated frequency is off by
        about 80 ppm.

@@ -13,14 +13,16 @@ module osc_check #(
     output logic osc_ok
 );
 
-    // SETTLE covers a tm_margin start-up, about 20 ms at 90 ohm, where the envelope grows
-    // with a time constant of 1.4 ms. The divider keeps every half period of its output
-    // over three clk_ref cycles at twice the nominal frequency, so that no edge is lost
-    // in the synchroniser, and a window holds 160 edges at the nominal.
+    // SETTLE is meant for a slow tm_margin start-up. At the 90 ohm floor the envelope grows
+    // with a time constant of 1.4 ms, and no run gives the length of such a start. The
+    // divider keeps every half period of its output over three clk_ref cycles at twice the
+    // nominal frequency, so that no edge is lost in the synchroniser, and a window holds
+    // 160 edges at the nominal.
 
     // band edges at the geometric midpoints towards half and twice the nominal count, so
-    // that any clk_ref from 0.71 to 1.41 times its nominal passes the nominal frequency and
-    // still rejects half and twice it
+    // that any clk_ref from 0.71 to 1.40 times its nominal passes the nominal frequency in
+    // every window and still rejects half and twice it; at 1.41 the nominal fails about
+    // half its windows
     localparam int NOMINAL = WINDOW * RATIO / (2 ** DIVIDER_BITS);
     localparam int BAND_LOW = (NOMINAL * 707 + 999) / 1000;
     localparam int BAND_HIGH = NOMINAL * 1414 / 1000;

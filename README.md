@@ -71,7 +71,7 @@ pass.
 | sasxo | model_overshoot | 0.00% | 0 at each corner | at most 20 | all three | model |
 | sasxo | model_squegging | 0.002% | 0.001 to 0.002 | at most 2 | ff_hot | model |
 | sasxo | startup_time (stretch) | 1.928 ms | 1.173 to 1.928 (tt 1.371) | at most 3 | ss_cold | model |
-| sasxo | phase_noise (stretch) | -129.01 dBc/Hz | -131.42 to -129.01 | at most -120 | tt, an estimate | all four, .noise |
+| sasxo | phase_noise (stretch) | -129.01 dBc/Hz without the up-converted term; unmet with it (about -117 at tt, open-loop side estimate; listed) | -131.42 to -129.01 | at most -120 | tt, an estimate | all four, .noise |
 | sasxo | logic_bench | 0 failures | 0 | 0 | no corner | Icarus, model at tt |
 | sasxo | logic_reset | 0 outputs | 0 | 0 | no corner | Icarus |
 | sasxo | flow_setup | 94.86 ns | 94.86 | at least 0 | slow corner, clk_osc | OpenROAD, routed |
@@ -158,13 +158,13 @@ capacitors.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | xin, xout | analog | crystal; xin is the amplifier input |
-| en | input | high enables every current; low leaves clk_out and clk_ready low unless tm_bypass is high |
+| en | input | high enables every current. It must be low while the supply ramps and rise once the supply is steady: with en high during the ramp, amp_ok, clk_ready and clk_out assert with the crystal at rest, and clk_out can stay high until the crystal starts. Low leaves clk_out and clk_ready low unless tm_bypass is high |
 | tm_margin | input | high cuts the core current and transconductance to one third and opens the release gate (production margin test) |
 | tm_bypass | input | high routes ext_clk to clk_out, whatever en is; a change while ext_clk runs can give one short pulse |
 | ext_clk | input | external clock for bypass |
 | trim0, trim1, trim2 | input | static load trim, 1 pF a step on each pin; code 100 is nominal with 2 pF of board stray on each pin |
-| clk_out | output | clock into a sky130_fd_sc_hd buffer; held low from en until the release, then whole cycles only |
-| clk_ready | output | high once the release gate has opened; low at once when the amplitude is lost or en falls |
+| clk_out | output | clock into a sky130_fd_sc_hd buffer; held low from en until the release after en rises on a steady supply, then whole cycles only |
+| clk_ready | output | high once the release gate has opened after en rises on a steady supply; low at once when the amplitude is lost or en falls |
 
 ## Use
 
