@@ -111,7 +111,7 @@ signoff/pending until it is.
        for a short SETTLE.
      - minor
      - SETTLE of 30 ms.
-     - logic_bench (typical model, 6.9 ms tm_margin start); no run starts a 90 ohm part
+     - logic_bench (tm_margin start of the typical model); no run starts a 90 ohm part
    * - DR-16
      - A fixed 100-period window catches 99 edges, because the simulated frequency is off by
        about 80 ppm.
